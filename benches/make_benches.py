@@ -1,0 +1,387 @@
+#!/usr/bin/env python3
+"""Whole-macro testbench writer."""
+
+import pathlib
+import sys
+
+HERE = pathlib.Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE.parent / "spice"))
+
+
+WORDS = 16
+BITS = 16
+PERIOD_NS = 8.0
+FIRST_EDGE_NS = 4.0
+EDGE_NS = 0.1
+SETUP_NS = 0.5
+HOLD_NS = 0.5
+RIPPLE_PP = 0.1
+RIPPLE_PERIOD_NS = 4.0
+RIPPLE_EDGE_NS = 0.2
+RIPPLE_STEP_NS = 1.0
+SUPPLY_OHMS = 2
+Q_WIRE = "10f"
+STEP = "10p"
+LEAK_START_NS = 20.0
+LEAK_WINDOW_NS = 20.0
+SPLIT_EDGE_NS = 2.0
+SPLIT_AFTER_NS = 2.5
+
+# Cycles of each pattern: (operation, row, word), operation read, write or both
+CHECKERBOARD = [
+    ("write", 0, 0x5555),
+    ("write", 15, 0xAAAA),
+    ("read", 0, 0x5555),
+    ("read", 15, 0xAAAA),
+    ("both", 15, 0x5555),
+    ("write", 0, 0xAAAA),
+    ("read", 15, 0x5555),
+    ("read", 0, 0xAAAA),
+]
+POWER = []
+for _index in range(5):
+    _row = (5 * _index) % WORDS
+    _word = 0x5555 if _index % 2 == 0 else 0xAAAA
+    POWER += [("write", _row, _word), ("read", _row, _word)]
+
+# Rows 0 and 15 start opposite to their first write, and the output
+# latches opposite to the first read, so every read moves every Q.
+START_WORDS = [0xAAAA if row % 2 == 0 else 0x5555 for row in range(WORDS)]
+START_Q = 0xAAAA
+
+
+def edge_ns(cycle):
+    return FIRST_EDGE_NS + cycle * PERIOD_NS
+
+
+def controls(operation):
+    return {"read": (1, 0), "write": (0, 1), "both": (1, 1), "idle": (0, 0)}[operation]
+
+
+def pin_levels(cycle):
+    operation, row, word = cycle
+    read_enable, write_enable = controls(operation)
+    levels = {"RE": read_enable, "WE": write_enable}
+    for bit in range(4):
+        levels[f"A{bit}"] = (row >> bit) & 1
+    for bit in range(BITS):
+        levels[f"D{bit}"] = (word >> bit) & 1 if write_enable else 0
+    return levels
+
+
+def pwl_points(values, windowed, vdd="vdd"):
+    """Points of one input: each cycle's level, held only around its edge when windowed."""
+    points = [(0.0, values[0] if not windowed else 1 - values[0])]
+    for cycle, level in enumerate(values):
+        edge = edge_ns(cycle)
+        if windowed:
+            for start, value in ((edge - SETUP_NS, level), (edge + HOLD_NS, 1 - level)):
+                if points[-1][1] != value:
+                    points.append((start - EDGE_NS / 2, points[-1][1]))
+                    points.append((start + EDGE_NS / 2, value))
+        else:
+            start = edge - PERIOD_NS / 2
+            if points[-1][1] != level:
+                points.append((start - EDGE_NS / 2, points[-1][1]))
+                points.append((start + EDGE_NS / 2, level))
+    return " ".join(f"{time:.3f}n {{{vdd}*{value}}}" for time, value in points)
+
+
+def clock_pwl(cycles, vdd="vdd"):
+    points = ["0 0"]
+    for cycle in range(cycles):
+        edge = edge_ns(cycle)
+        fall = edge + PERIOD_NS / 2
+        points += [f"{edge - EDGE_NS / 2:.3f}n 0", f"{edge + EDGE_NS / 2:.3f}n {{{vdd}}}",
+                   f"{fall - EDGE_NS / 2:.3f}n {{{vdd}}}", f"{fall + EDGE_NS / 2:.3f}n 0"]
+    return " ".join(points)
+
+
+def ripple_pwl(shifts_ns, stop_ns):
+    """Square ripple on the supply, delayed by one step at each shift time."""
+    half = RIPPLE_PERIOD_NS / 2
+    low = f"{{vdd-{RIPPLE_PP / 2}}}"
+    high = f"{{vdd+{RIPPLE_PP / 2}}}"
+    level = True
+    points = [f"0 {high}"]
+    time = half
+    pending = sorted(shifts_ns)
+    while time < stop_ns:
+        while pending and pending[0] <= time:
+            time += RIPPLE_STEP_NS
+            pending.pop(0)
+        before, after = (high, low) if level else (low, high)
+        points += [f"{time - RIPPLE_EDGE_NS / 2:.3f}n {before}",
+                   f"{time + RIPPLE_EDGE_NS / 2:.3f}n {after}"]
+        level = not level
+        time += half
+    return " ".join(points)
+
+
+def pin_list():
+    return (["CLK", "RE", "WE"] + [f"A{i}" for i in range(4)]
+            + [f"D{i}" for i in range(BITS)] + [f"Q{i}" for i in range(BITS)])
+
+
+def drivers(pattern, windowed):
+    lines = ["* input drivers on a clean supply",
+             "Vbench vbench 0 {vdd}",
+             f"Vclk clk_src 0 pwl({clock_pwl(len(pattern))})",
+             "Xbuf_clk CLK clk_src vbench 0 sg13g2_buf_8"]
+    levels = [pin_levels(cycle) for cycle in pattern]
+    for pin in ["RE", "WE"] + [f"A{i}" for i in range(4)] + [f"D{i}" for i in range(BITS)]:
+        values = [level[pin] for level in levels]
+        lines.append(f"V{pin.lower()} {pin.lower()}_src 0 pwl({pwl_points(values, windowed)})")
+        lines.append(f"Xbuf_{pin.lower()} {pin} {pin.lower()}_src vbench 0 sg13g2_buf_2")
+    lines += ["", "* output loads"]
+    for bit in range(BITS):
+        lines.append(f"Xload_q{bit} q{bit}_load Q{bit} vbench 0 sg13g2_buf_1")
+        lines.append(f"Xwire_q{bit} Q{bit} 0 cparasitic c={Q_WIRE}")
+    return lines
+
+
+def timer_hint(prefix):
+    """Operating-point hint for the sense timer, whose chain does not converge from zero at ss."""
+    return [f".nodeset v({prefix}xtimer.clk_t)=0 v({prefix}xtimer.clk_b)={{vdd}}"]
+
+
+def expected_storage():
+    """Saved storage nodes and the level each holds at power-up."""
+    levels = {}
+    for row in (0, WORDS - 1):
+        for bit in range(BITS):
+            one = (START_WORDS[row] >> bit) & 1
+            levels[f"v(xmacro.xarray.xr{row}c{bit}.q)"] = one
+            levels[f"v(xmacro.xarray.xr{row}c{bit}.qb)"] = 1 - one
+    for bit in range(BITS):
+        one = (START_Q >> bit) & 1
+        levels[f"v(xmacro.xsense{bit}.latch_q)"] = one
+        levels[f"v(xmacro.xsense{bit}.latch_qb)"] = 1 - one
+    return levels
+
+
+def initial_state(vdd_value):
+    import make_array
+
+    lines = ["* storage nodes at power-up"]
+    lines += make_array.ic_lines("xmacro.xarray", START_WORDS, "{vdd}")
+    for bit in range(BITS):
+        one = (START_Q >> bit) & 1
+        lines.append(f".ic v(xmacro.xsense{bit}.latch_q)={{vdd*{one}}} "
+                     f"v(xmacro.xsense{bit}.latch_qb)={{vdd*{1 - one}}}")
+    return lines + timer_hint("xmacro.")
+
+
+def storage_vectors():
+    return list(expected_storage())
+
+
+def control_block(stop_ns, vectors, data_file):
+    lines = [".control", f"tran {STEP} {stop_ns:g}n", "linearize", "set wr_singlescale",
+             "set wr_vecnames", "option numdgt=5"]
+    chunk = 40
+    for start in range(0, len(vectors), chunk):
+        part = " ".join(vectors[start:start + chunk])
+        lines.append(f"wrdata {data_file}{start // chunk} {part}")
+    lines += ["rusage time", "echo \"pattern_written = 1\"", ".endc"]
+    return lines
+
+
+def checkerboard(vdd_value=1.2):
+    pattern = CHECKERBOARD
+    stop = edge_ns(len(pattern))
+    reads = [edge_ns(cycle) for cycle, (operation, _, _) in enumerate(pattern) if operation == "read"]
+    shifts = [edge - PERIOD_NS / 2 for edge in reads]
+    macro_pins = " ".join(pin_list())
+    vectors = (["v(CLK)", "v(xmacro.sae)", "v(xmacro.pch_b)", "v(xmacro.wl0)", "v(xmacro.wl15)"]
+               + [f"v(Q{bit})" for bit in range(BITS)]
+               + [f"v(xmacro.bl{bit})" for bit in range(BITS)]
+               + [f"v(xmacro.blb{bit})" for bit in range(BITS)]
+               + storage_vectors())
+    lines = [
+        "Badlane checkerboard on a rippled supply",
+        "* Generated by benches/make_benches.py; edit the script, not this file.",
+        ".include spice/badlane.sp",
+        ".option method=gear reltol=1e-4",
+        "",
+        "* rippled supply through the source impedance",
+        f"Vripple vripple 0 pwl({ripple_pwl(shifts, stop)})",
+        f"Rsupply vripple VDD {SUPPLY_OHMS}",
+        "",
+    ]
+    lines += drivers(pattern, windowed=True)
+    lines += ["", "* macro", f"Xmacro {macro_pins} VDD 0 badlane", ""]
+    lines += initial_state(vdd_value)
+    lines += ["", ".save " + " ".join(vectors), ""]
+    lines += control_block(stop, vectors, "pattern")
+    lines += [".end", ""]
+    return "\n".join(lines)
+
+
+def power(vdd_value=1.2):
+    pattern = POWER
+    stop = edge_ns(len(pattern))
+    macro_pins = " ".join(pin_list())
+    vectors = ["v(CLK)", "v(VDD)", "i(Vsupply)"] + storage_vectors()
+    lines = [
+        "Badlane supply power, alternating writes and reads",
+        "* Generated by benches/make_benches.py; edit the script, not this file.",
+        ".include spice/badlane.sp",
+        ".option method=gear reltol=1e-4",
+        "",
+        "Vsupply VDD 0 {vdd}",
+        "",
+    ]
+    lines += drivers(pattern, windowed=False)
+    lines += ["", "* macro", f"Xmacro {macro_pins} VDD 0 badlane", ""]
+    lines += initial_state(vdd_value)
+    lines += ["", ".save " + " ".join(vectors), ""]
+    lines += control_block(stop, vectors, "pattern")
+    lines += [".end", ""]
+    return "\n".join(lines)
+
+
+def leakage(vdd_value=1.2):
+    import make_badlane
+
+    stop = LEAK_START_NS + LEAK_WINDOW_NS
+    macro_pins = " ".join(pin_list())
+    vectors = ["v(VDD_ARRAY)", "i(Varray)", "i(Vcolumn)", "i(Vrow)"] + storage_vectors()
+    lines = [
+        "Badlane standby leakage, clock low",
+        "* Generated by benches/make_benches.py; edit the script, not this file.",
+        ".include spice/badlane.sp",
+        ".option method=gear reltol=1e-4",
+        "",
+        "* one source for each part of the macro",
+        "Varray VDD_ARRAY 0 {vdd}",
+        "Vcolumn VDD_COLUMN 0 {vdd}",
+        "Vrow VDD_ROW 0 {vdd}",
+        "",
+        "* held inputs",
+        "Vbench vbench 0 {vdd}",
+        "Vclk clk_src 0 0",
+        "Xbuf_clk CLK clk_src vbench 0 sg13g2_buf_8",
+    ]
+    for pin in ["RE", "WE"] + [f"A{i}" for i in range(4)] + [f"D{i}" for i in range(BITS)]:
+        lines.append(f"V{pin.lower()} {pin.lower()}_src 0 0")
+        lines.append(f"Xbuf_{pin.lower()} {pin} {pin.lower()}_src vbench 0 sg13g2_buf_2")
+    lines += ["", "* output loads"]
+    for bit in range(BITS):
+        lines.append(f"Xload_q{bit} q{bit}_load Q{bit} vbench 0 sg13g2_buf_1")
+        lines.append(f"Xwire_q{bit} Q{bit} 0 cparasitic c={Q_WIRE}")
+    lines += ["", "* macro with its supplies apart", make_badlane.netlist("badlane_split", split=True),
+              f"Xmacro {macro_pins} VDD_ARRAY VDD_COLUMN VDD_ROW 0 badlane_split", ""]
+    lines += initial_state(vdd_value)
+    lines += ["", ".save " + " ".join(vectors), ""]
+    lines += control_block(stop, vectors, "pattern")
+    lines += [".end", ""]
+    return "\n".join(lines)
+
+
+def split_storage():
+    levels = {"v(xr0c0.q)": 0, "v(xr0c0.qb)": 1}
+    for bit in range(BITS):
+        levels[f"v(xsense{bit}.latch_q)"] = 1
+        levels[f"v(xsense{bit}.latch_qb)"] = 0
+    return levels
+
+
+def bitline_split(vdd_value=1.2):
+    """One read of row 0 on a reduced macro: column 0 whole, the other columns one cell each."""
+    import make_badlane
+
+    stop = SPLIT_EDGE_NS + SPLIT_AFTER_NS
+    lines = [
+        "Badlane bitline split at sense enable",
+        "* Generated by benches/make_benches.py; edit the script, not this file.",
+        ".option method=gear reltol=1e-4",
+        "",
+        "Vsupply VDD 0 {vdd}",
+        "Vbench vbench 0 {vdd}",
+        "",
+        "* inputs: a read of row 0, one clock edge",
+        f"Vclk clk_src 0 pwl(0 0 {SPLIT_EDGE_NS - EDGE_NS / 2:.3f}n 0 {SPLIT_EDGE_NS + EDGE_NS / 2:.3f}n {{vdd}})",
+        "Xbuf_clk CLK clk_src vbench 0 sg13g2_buf_8",
+        "Vre re_src 0 {vdd}",
+        "Xbuf_re RE re_src vbench 0 sg13g2_buf_2",
+        "Vlow low_src 0 0",
+        "Xbuf_we WE low_src vbench 0 sg13g2_buf_2",
+    ]
+    for bit in range(4):
+        lines.append(f"Xbuf_a{bit} A{bit} low_src vbench 0 sg13g2_buf_2")
+    lines.append("Xbuf_d0 D0 low_src vbench 0 sg13g2_buf_2")
+    lines += [
+        "",
+        "* latches, control, timer and rows as in the macro",
+        "Xlatch_re RE latch_enable re_l re_lb VDD 0 input_latch",
+        "Xlatch_we WE latch_enable we_l we_lb VDD 0 input_latch",
+    ]
+    for bit in range(4):
+        lines.append(f"Xlatch_a{bit} A{bit} latch_enable a{bit}_l a{bit}_lb VDD 0 input_latch")
+    lines += [
+        "Xlatch_d0 D0 latch_enable din0 dinb0 VDD 0 input_latch",
+        "Xcontrol CLK re_l we_l pch_b wlen wde rd latch_enable VDD 0 control",
+        "Xtimer CLK rd sae VDD 0 sense_timer",
+        "Xdecoder a0_l a1_l a2_l a3_l wlen " + " ".join(f"row_b{r}" for r in range(WORDS)) + " VDD 0 row_decoder",
+    ]
+    for row in range(WORDS):
+        lines.append(f"Xwldrv{row} row_b{row} wl{row} VDD 0 wordline_driver")
+    lines += ["", "* column 0 whole, with the ring's two cells"]
+    for row in range(WORDS):
+        lines.append(f"Xr{row}c0 bl0 blb0 wl{row} VDD VDD 0 bitcell")
+    lines += ["Xring_top bl0 blb0 0 0 VDD 0 bitcell", "Xring_bottom bl0 blb0 0 0 VDD 0 bitcell",
+              "", "* the rest of row 0, and its ring cells on grounded bitlines"]
+    for bit in range(1, BITS):
+        lines.append(f"Xr0c{bit} bl{bit} blb{bit} wl0 VDD VDD 0 bitcell")
+    lines += ["Xring_left 0 0 0 0 VDD 0 bitcell", "Xring_right 0 0 0 0 VDD 0 bitcell",
+              "", "* column circuits"]
+    for bit in range(BITS):
+        lines.append(f"Xpre{bit} bl{bit} blb{bit} pch_b VDD precharge")
+        lines.append(f"Xsense{bit} bl{bit} blb{bit} sae q{bit} VDD 0 sense_amp")
+        lines.append(f"Xload_q{bit} q{bit}_load q{bit} vbench 0 sg13g2_buf_1")
+        lines.append(f"Xwire_q{bit} q{bit} 0 cparasitic c={Q_WIRE}")
+    lines.append("Xwrite0 bl0 blb0 din0 dinb0 wde 0 write_driver")
+    lines += ["", "* estimated wire loads, as in the top level"]
+    for bit in range(BITS):
+        lines.append(f"Xcw_bl{bit} bl{bit} 0 cparasitic c={make_badlane.bitline_ff()}")
+        lines.append(f"Xcw_blb{bit} blb{bit} 0 cparasitic c={make_badlane.bitline_ff()}")
+    for row in range(WORDS):
+        lines.append(f"Xcw_wl{row} wl{row} 0 cparasitic c={make_badlane.wordline_ff()}")
+    for net in ("pch_b", "wde", "sae"):
+        lines.append(f"Xcw_{net} {net} 0 cparasitic c={make_badlane.column_bus_ff()}")
+    lines.append(f"Xcw_latch_enable latch_enable 0 cparasitic c={make_badlane.latch_bus_ff()}")
+    lines += ["", "* storage nodes: the read cell holds 0, the rest of column 0 holds 1"]
+    for row in range(WORDS):
+        one = 0 if row == 0 else 1
+        lines.append(f".ic v(xr{row}c0.q)={{vdd*{one}}} v(xr{row}c0.qb)={{vdd*{1 - one}}}")
+    for bit in range(1, BITS):
+        one = (START_WORDS[0] >> bit) & 1
+        lines.append(f".ic v(xr0c{bit}.q)={{vdd*{one}}} v(xr0c{bit}.qb)={{vdd*{1 - one}}}")
+    for name in ("xring_top", "xring_bottom", "xring_left", "xring_right"):
+        lines.append(f".ic v({name}.q)=0 v({name}.qb)=0")
+    for bit in range(BITS):
+        lines.append(f".ic v(xsense{bit}.latch_q)={{vdd}} v(xsense{bit}.latch_qb)=0")
+    lines += timer_hint("")
+    vectors = ["v(CLK)", "v(sae)", "v(bl0)", "v(blb0)"] + list(split_storage())
+    lines += ["", ".save " + " ".join(vectors), ""]
+    lines += control_block(stop, vectors, "split")
+    lines += [".end", ""]
+    return "\n".join(lines)
+
+
+DECKS = {"checkerboard": checkerboard, "power": power, "leakage": leakage,
+         "bitline_split": bitline_split}
+
+
+def main(argv):
+    names = argv[1:] or sorted(DECKS)
+    for name in names:
+        target = HERE / f"{name}.sp"
+        print(f"writing {target}")
+        target.write_text(DECKS[name]())
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

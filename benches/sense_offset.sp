@@ -1,0 +1,147 @@
+Sense amplifier input offset by bisection
+
+.csparam supply = {vdd}
+.option method=gear reltol=1e-4
+
+* supply and sense enable
+VDD VDD 0 {vdd}
+VSAE sae_in 0 pulse(0 {vdd} 0.8n 100p 100p 5n 10n)
+XSAEBUF SAE sae_in VDD 0 sg13g2_buf_2
+
+* bitline feeds
+* The low line ramps down from VDD once the sense amplifier is reset, as a read would pull it.
+VBL bl_feed 0 pulse({vdd} {vdd} 0.1n 200p 200p 5n 10n)
+VBLB blb_feed 0 pulse({vdd} {vdd} 0.1n 200p 200p 5n 10n)
+RBL bl_feed BL 2k
+RBLB blb_feed BLB 2k
+
+* bitline load, estimate: 25 fF of array and 12 fF of column circuits a line
+XCBL BL 0 cparasitic c=37f
+XCBLB BLB 0 cparasitic c=37f
+
+* device under test
+XSA BL BLB SAE Q VDD 0 sense_amp
+.ic v(xsa.latch_q)=0 v(xsa.latch_qb)={vdd}
+
+* Q load, wire estimate
+XQLOAD q_load Q VDD 0 sg13g2_buf_1
+XCQ Q 0 cparasitic c=10f
+
+.control
+let low = 0.1 * supply
+let high = 0.9 * supply
+let half = 0.5 * supply
+let t_sense = 0.85e-9
+let lo = -0.08
+let hi = 0.08
+let runs = 0
+let broken = 0
+let resolve = -1
+let sense_to_q = -1
+
+* check both ends of the range, then bisect
+dowhile runs < 11
+  if runs = 0
+    let input = lo
+  end
+  if runs = 1
+    let input = hi
+  end
+  if runs > 1
+    let input = (lo + hi) / 2
+  end
+
+  * A circuit without mismatch balances at zero, where it stays metastable past the window.
+  if runs = 2
+    let input = 0.0003
+  end
+
+  * feed the higher line at VDD and pull the other one down by the input
+  if input > 0
+    let bl_level = supply
+    let blb_level = supply - input
+  else
+    let bl_level = supply + input
+    let blb_level = supply
+  end
+  alter @vbl[pulse] = [ $&supply $&bl_level 0.1n 200p 200p 5n 10n ]
+  alter @vblb[pulse] = [ $&supply $&blb_level 0.1n 200p 200p 5n 10n ]
+  tran 10p 4n
+
+  * check the latch rails at sense and at the end
+  let q_start = -99
+  let qb_start = -99
+  meas tran q_start find v(xsa.latch_q) at=0.85n > /dev/null
+  meas tran qb_start find v(xsa.latch_qb) at=0.85n > /dev/null
+  let last = length(time) - 1
+  let q_end = v(xsa.latch_q)[last]
+  let qb_end = v(xsa.latch_qb)[last]
+  let out_end = v(q)[last]
+  if q_start > low and q_start < high
+    let broken = 1
+  end
+  if qb_start > low and qb_start < high
+    let broken = 1
+  end
+  if q_end > low and q_end < high
+    let broken = 1
+  end
+  if qb_end > low and qb_end < high
+    let broken = 1
+  end
+  if q_start < -1 or qb_start < -1
+    let broken = 1
+  end
+
+  * read the decision from Q and check it against the latch
+  let decision = 0
+  if out_end > half
+    let decision = 1
+  end
+  if (q_end > half) ne decision
+    let broken = 1
+  end
+  if (qb_end > half) eq decision
+    let broken = 1
+  end
+  echo "run $&runs input_mv $&input decision $&decision"
+
+  * time the read of a 1 at the top of the range
+  if runs = 1
+    meas tran resolve trig v(sae) val=$&half rise=1 targ v(xsa.out_bl) val=$&half fall=1 > /dev/null
+    meas tran sense_to_q trig v(sae) val=$&half rise=1 targ v(q) val=$&half rise=1 > /dev/null
+  end
+
+  * both ends must decide apart
+  if runs = 0 and decision = 1
+    let broken = 1
+  end
+  if runs = 1 and decision = 0
+    let broken = 1
+  end
+  if runs > 1
+    if decision = 1
+      let hi = input
+    else
+      let lo = input
+    end
+  end
+  destroy $curplot
+  let runs = runs + 1
+  if broken = 1
+    let runs = 99
+  end
+end
+
+if broken = 0 and resolve > 0 and sense_to_q > 0
+  let offset = (lo + hi) / 2 * 1000
+  let resolve_ps = resolve * 1e12
+  let q_ps = sense_to_q * 1e12
+  echo "offset_mv = $&offset"
+  echo "resolve_ps = $&resolve_ps"
+  echo "q_ps = $&q_ps"
+else
+  echo "no offset: decision did not flip inside the range or a latch node was not at a rail"
+end
+.endc
+.end

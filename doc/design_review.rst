@@ -1,0 +1,105 @@
+Design review
+=============
+
+The plan of the macro was read by reviewers who had no part in it, with only the
+specification and the plan in hand. They worked concrete cases through it and
+reported the faults they could show. The plan was then fixed, and no limit of the
+specification was eased. A second reading of the plan added the last three cases.
+The table keeps each case, its fix and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Standby leakage could not close. The plan took the off-current at ff and 85 C as
+       ten times typical, where the kit gives about 70, a longer NMOS leaks more, and the
+       68 ring cells were left out. The macro came to 4.6 to 8 nA a bit.
+     - critical
+     - The ring is unpowered (its VDD at VSS, its n-well on VNW at VDD). The budget is
+       rebuilt from the kit's off-currents: cells 2.0 nA each, ring 40 nA, columns 200 nA,
+       rows and control 230 nA. NMOS off devices are short and narrow, PMOS off devices
+       are lengthened, and the write driver has an off device in every standby path.
+     - standby_leakage row; the leakage bench prints the current of cells, columns and
+       rows apart.
+   * - 2
+     - Symmetric latches start metastable. ngspice puts an undriven cell or set-reset
+       latch at its unstable midpoint, where a cell draws 10 to 28 uA at ff, and a first
+       read has no defined access time.
+     - critical
+     - The ring is tied off. The array script writes an .ic for every storage node, and
+       the benches set the output latches. Every bench fails when a storage node it
+       relies on lies between 10% and 90% of the supply as its window opens.
+     - The storage check in benches/waveforms.py, butterfly.py and the margin and
+       offset decks; tests/test_waveforms.py plants a cell at mid-supply.
+   * - 3
+     - Sense enable fired on writes and outlived the clock. With the timer started by RE
+       alone, a cycle with RE and WE high sensed the word being written, and SAE fell
+       about 1 ns after precharge had turned on.
+     - major
+     - control decodes RD = RE and not WE. SAE = CLK and delayed CLK and RD, so it falls
+       with the clock. Write and idle cycles never move Q.
+     - checkerboard bench: cycle 4 is a write with RE and WE high, and a Q that moves in
+       a write cycle counts as a bit error.
+   * - 4
+     - The falling edge could not run as planned. The wordline falls as slowly as it
+       rises, so precharge met a half-on wordline, and the latches opened 0.1 to 0.2 ns
+       after WLEN.
+     - major
+     - Precharge and the latch enable come from a replica of the WLEN path, a row gate
+       and a wordline driver into a wordline-sized load, plus two gates.
+     - wordline_off_before_precharge row (checkerboard.wl_off_to_precharge_ps at least 0
+       at every corner).
+   * - 5
+     - The bitline split bench was optimistic. Without the control, decoder and real
+       wordline and SAE loads its window was about 1.7 times the macro's.
+     - major
+     - The bitline_split bench reads column 0 through the real latches, control, timer,
+       decoder and a wordline driver loaded by a full row, with SAE on all 16 sense
+       amplifiers.
+     - bitline_split row; the checkerboard prints the split at SAE for comparison.
+   * - 6
+     - The mismatch allowance was too thin and its sigma too small. A 2.5 sigma guard
+       fails a 30-sample minimum one run in six, the sigma used the threshold term alone,
+       and a cell has four failure tails.
+     - major
+     - Sigma from all four terms of the kit's mismatch model, 5.33 sigma a tail, read SNM
+       nominal at least 3.6 sigma above 90 mV, split at least 3.4 sigma above 80 mV, sense
+       pair at L of 0.3 um or more.
+     - read_snm, bitline_split and sense_offset_sigma rows; doc/yield_budget.rst.
+   * - 7
+     - CI run time. A 75 ns whole-macro transient of about 3,100 devices was estimated at
+       8 to 30 CPU-minutes.
+     - minor
+     - Time step of 10 ps, .save of the measured nodes only, an eight-cycle pattern.
+     - CI prints each bench's CPU time.
+   * - 8
+     - Input setup and hold were undefined. LE closes some time after the clock edge, so
+       a controller flop that changes A soon after the same edge can land a write in the
+       wrong row, while the model samples at the edge and passes.
+     - major
+     - Every input has a setup and a hold time of 0.5 ns at the pin. The checkerboard
+       drives each input to its cycle's value only from 0.5 ns before to 0.5 ns after the
+       edge, and to its complement outside that window. The model and the controller
+       flow are not built yet; the rule is listed for them.
+     - checkerboard row at every corner; the model and flow items in signoff/pending.
+   * - 9
+     - The supply ripple was locked to the clock. With a 4 ns ripple and an 8 ns clock
+       every read met the ripple at the same phase.
+     - major
+     - The checkerboard delays the ripple by a further 1 ns before each of its four
+       reads, so the reads cover the ripple's period. A finer phase sweep outside CI is
+       not built yet and is listed.
+     - checkerboard and read_access rows; the sweep in signoff/pending.
+   * - 10
+     - Nothing checked the write margin over mismatch, so a model sigma that is too small
+       could report 8 sigma for a cell that has 4.
+     - major
+     - write_margin also runs 30 fixed-seed samples at every corner. The comparison of
+       the model's sigmas with the sampled ones is listed until the model exists.
+     - write_margin_mismatch row; the model item in signoff/pending.

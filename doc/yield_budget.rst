@@ -1,0 +1,187 @@
+Yield budget
+============
+
+The Badlane bitcell is a 6T cell whose device sizes follow from a yield target of 99.99% for the
+whole macro at the worst corner. Pelgrom's law (Inside the Analog / Custom IC Flow, section 1)
+turns each device's area into a mismatch sigma, and the sensitivity of each margin to each device
+turns those into a margin sigma for one cell. The margins are then held clear of both the failure
+point and the specification's limit. Every figure on this page is schematic.
+
+Yield split
+-----------
+
+Half of the allowed failures are given to the 256 cells and half to the 16 sense columns. A cell
+fails in four ways (either lobe of the read butterfly, and a write of either value), so each tail
+of a cell gets a quarter of its share. How a per-cell rate follows from the array size and the
+target is in Inside the Analog / Custom IC Flow, section 6.
+
+=============  ==============  =====  ===========  ============  ===============  ===================
+Part           Failure share   Units  Per unit     Tails a unit  Per tail         One-sided sigma
+=============  ==============  =====  ===========  ============  ===============  ===================
+Cells          5e-5            256    1.95e-7      4             4.9e-8           5.33
+Sense columns  5e-5            16     3.1e-6       1             3.1e-6           4.5
+=============  ==============  =====  ===========  ============  ===============  ===================
+
+Margin allowances
+-----------------
+
+Both margins fail at 0 mV. The binding rows take the minimum of 30 fixed-seed samples, so the
+nominal must also stand well above the limit. With a guard of 3.6 sigma, one of the 60 lobes of a
+read_snm run at one corner falls below the limit about once in a hundred runs.
+
+==================================  ===========================================  =================
+Margin                              Allowance at the worst corner                Binding row
+==================================  ===========================================  =================
+Read SNM, each lobe                 nominal at least 5.33 sigma of the lobe,     read_snm
+                                    and nominal minus 3.6 sigma at least 90 mV
+Write flip voltage, each value      nominal at least 5.33 sigma, and at least    write_margin
+                                    150 mV
+==================================  ===========================================  =================
+
+A read lobe of about 175 mV therefore needs a lobe sigma of 23.6 mV or less. The 5.33 sigma
+condition binds only where a lobe sigma exceeds 52 mV, so for this cell the 90 mV condition sets
+the sizes.
+
+Device mismatch
+---------------
+
+The kit draws four independent terms for every device. Threshold and mobility shrink with the
+root of the gate area, while the width and length spreads (4 nm and 2 nm) are absolute and
+therefore count most on the narrow and short devices. The table gives one sigma of each term at
+the chosen sizes.
+
+==========  ==========  ==========  ==========  ============  ==========  ==========
+Device      W/L (um)    root WL     threshold   mobility      width       length
+==========  ==========  ==========  ==========  ============  ==========  ==========
+pull-down   0.40/0.13   0.228 um    17.1 mV     2.19%         1.00%       1.54%
+pull-up     0.15/0.25   0.194 um    11.4 mV     1.70%         2.67%       0.80%
+pass gate   0.20/0.13   0.161 um    24.2 mV     3.10%         2.00%       1.54%
+==========  ==========  ==========  ==========  ============  ==========  ==========
+
+Margin sigma
+------------
+
+Each device was moved by one sigma of each term in turn, and the change of the margin was taken
+as that device's share. The threshold was moved by a source in series with the gate, mobility by
+the device multiplier, and W and L by their spreads. These runs used the read_snm and
+write_margin decks at nominal models. The perturbation script was a one-off and is not kept in
+the project, so the 30-sample rows below are the check on it. The margin sigma is the root sum of
+squares of all shares. Devices whose share is below 0.1 mV are left out of the tables.
+
+Read lobe with q low, fs corner (mV):
+
+===================  =========  ========  =====  ======  ========
+Device               threshold  mobility  width  length  all four
+===================  =========  ========  =====  ======  ========
+XM1 pull-down, q     6.07       1.98      0.92   0.48    6.47
+XM2 pull-down, qb    8.82       0.68      0.35   1.46    8.97
+XM4 pull-up, qb      1.48       0.52      0.24   0.22    1.60
+XM5 pass gate, q     8.57       2.80      0.44   0.17    9.03
+Lobe sigma                                               14.37
+===================  =========  ========  =====  ======  ========
+
+The lobe with q high is the mirror image, with each device replaced by its partner on the other
+side. The mobility, width and length terms add about 4% to the threshold-only sigma.
+
+Write of a 0 into a stored 1 through BL, ss corner (mV):
+
+===================  =========  ========  =====  ======  ========
+Device               threshold  mobility  width  length  all four
+===================  =========  ========  =====  ======  ========
+XM2 pull-down, qb    3.83       0.74      0.38   0.40    3.94
+XM3 pull-up, q       3.64       1.40      0.03   0.51    3.94
+XM5 pass gate, q     20.19      2.60      0.51   1.40    20.41
+XM6 pass gate, qb    5.10       1.30      0.23   0.10    5.27
+Margin sigma                                             21.81
+===================  =========  ========  =====  ======  ========
+
+The write margin sigma is set almost entirely by the threshold of the pass gate on the written
+side. It is left as it is because the write margin stands far above its allowance, and a wider
+pass gate would cost read margin and leakage.
+
+Chosen sizes
+------------
+
+All six devices are sg13_lv. The NMOS devices stay at the minimum length, because a longer NMOS
+leaks more in this kit.
+
+=========  =========  =========  ====================================================================
+Device     Instances  W/L (um)   Set by
+=========  =========  =========  ====================================================================
+pull-down  XM1, XM2   0.40/0.13  cell ratio of 2 for the read lobe at fs and ff, within the leakage
+                                 share of the off pull-down
+pull-up    XM3, XM4   0.15/0.25  minimum width so that the pass gate wins a write. The length of 0.25 um
+                                 cuts the off-current at ff from 0.50 nA (at 0.18 um) to 0.31 nA
+                                 and costs about 9 mV of read margin
+pass gate  XM5, XM6   0.20/0.13  read current, and write strength against the pull-up. A pass gate
+                                 at the minimum width of 0.15 um leaked more, not less (1.61 against
+                                 1.51 nA for a cell with 0.30 um pull-downs)
+=========  =========  =========  ====================================================================
+
+Results
+-------
+
+The nominal figures come from ``signoff sim`` of read_snm and write_margin with ``--samples 0``,
+and the mismatch figures from the same benches with ``--samples 30`` at each corner. The lobe
+sigma of the 30-sample run is given for the lobe with q low and the lobe with q high. The
+estimate is the sensitivity sum above, taken at that corner.
+
+======  ========  =========  ===============  ========  =========  =========  =========  ========
+Corner  Read SNM  Read SNM   Lobe sigma, 30   Estimate  Write      Write      Write      Estimate
+        nominal   min of 30  samples (mV)     (mV)      nominal    min of 30  sigma, 30  (mV)
+        (mV)      (mV)                                  (mV)       (mV)       (mV)
+======  ========  =========  ===============  ========  =========  =========  =========  ========
+tt      231.1     193.6      16.7 / 13.2      14.6      440.2      392.7      20.7       22.1
+ss      252.7     218.2      16.5 / 12.6      14.6      316.2      267.1      21.8       21.8
+ff      177.2     137.7      17.1 / 14.0      15.0      577.7      537.5      18.3       17.2
+sf      222.6     186.5      16.8 / 12.9      14.6      351.3      303.1      21.0       21.5
+fs      173.6     138.4      16.5 / 12.8      14.4      440.1      392.6      20.3       20.9
+======  ========  =========  ===============  ========  =========  =========  =========  ========
+
+The worst read corner is fs. Taking the larger 30-sample lobe sigma there (16.5 mV), the nominal
+minus 3.6 sigma is 114 mV, and the nominal is 10.5 sigma. At ff the same figures are 116 mV and
+10.4 sigma. The worst write corner is ss, where the nominal is 14.5 sigma. The 30-sample sigmas
+at sf and fs agree with the estimate within 15%, close to the spread of a sigma taken from 30
+samples (13%), and the two lobes lie on either side of it.
+
+You can rerun any of these rows with, for example,
+``signoff sim signoff/badlane.toml read_snm --corner fs --samples 30`` from the project root.
+
+Leakage per cell
+----------------
+
+The cell's share of the standby budget is 2.0 nA at ff, 1.32 V and 85 C, with WL at 0 and both
+bitlines at VDD. In that state three devices are off with the full supply across them. Their
+currents below come from single-device DC runs at ff. The cell figure comes from a transient of
+one cell holding q low, averaged from 30 to 40 ns, which is not a project bench.
+
+=====================================  ==================  ==========
+Device                                 Condition           ff (nA)
+=====================================  ==================  ==========
+pull-down on the high side (XM2)       gate at 0, 1.32 V   0.69
+pull-up on the low side (XM3)          gate at 1.32 V      0.31
+pass gate on the low side (XM5)        WL at 0, BL at VDD  0.43
+Sum of the three off devices                               1.42
+Cell, nominal                                              1.52
+Cell, mean of 30 samples                                   1.55
+Cell, highest of 30 samples                                2.57
+=====================================  ==================  ==========
+
+The budget applies to the mean over the 256 cells, because the macro's figure is their sum. Note
+that a single cell can exceed 2.0 nA under mismatch.
+
+Read current
+------------
+
+The read current is taken with BL at VDD, WL at VDD and q low, from the same single-cell
+transient. The access budget needs about 12 uA at sf to develop the split in time.
+
+======  ============  ==============
+Corner  Nominal (uA)  Min of 30 (uA)
+======  ============  ==============
+ss      32.9          27.8
+sf      36.5          31.5
+======  ============  ==============
+
+Sense amplifier
+---------------

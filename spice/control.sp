@@ -1,0 +1,98 @@
+* Control
+.subckt control CLK RE WE PCH_B WLEN WDE RD LE VDD VSS
+
+* clock buffer
+XPC1 ckb CLK VDD VDD sg13_lv_pmos w=1.2u l=0.13u   ; light load on the bench's clock buffer
+XNC1 ckb CLK VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XPC2 ck ckb VDD VDD sg13_lv_pmos w=3u l=0.13u      ; fans out to four gates and the replica
+XNC2 ck ckb VSS VSS sg13_lv_nmos w=1.2u l=0.13u
+
+* active cycle, act = RE + WE
+XPA1 act_b_p RE VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XPA2 act_b WE act_b_p VDD sg13_lv_pmos w=0.6u l=0.13u
+XNA1 act_b RE VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XNA2 act_b WE VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XPA3 act act_b VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XNA3 act act_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+
+* read decode, RD = RE and not WE
+XPR1 we_b WE VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XNR1 we_b WE VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XPR2 rd_b RE VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XPR3 rd_b we_b VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XNR2 rd_b RE rd_n VSS sg13_lv_nmos w=0.6u l=0.13u
+XNR3 rd_n we_b VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+XPR4 RD rd_b VDD VDD sg13_lv_pmos w=1.2u l=0.13u   ; RD feeds the timer's three-input gate
+XNR4 RD rd_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+
+* wordline enable, WLEN = ck and act
+* Three stages follow the gate so that WLEN rises well after precharge is off.
+XPW1 wlen_b ck VDD VDD sg13_lv_pmos w=1u l=0.13u
+XPW2 wlen_b act VDD VDD sg13_lv_pmos w=1u l=0.13u
+XNW1 wlen_b ck wlen_n VSS sg13_lv_nmos w=1u l=0.13u
+XNW2 wlen_n act VSS VSS sg13_lv_nmos w=1u l=0.13u
+XPW3 wlen_1 wlen_b VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XNW3 wlen_1 wlen_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XPW4 wlen_2 wlen_1 VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+XNW4 wlen_2 wlen_1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XPW5 WLEN wlen_2 VDD VDD sg13_lv_pmos w=3u l=0.13u   ; sixteen row gates and the decoder wire
+XNW5 WLEN wlen_2 VSS VSS sg13_lv_nmos w=1.2u l=0.13u
+
+* write enable, WDE = ck and WE, as deep as WLEN
+XPD1 wde_b ck VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XPD2 wde_b WE VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XND1 wde_b ck wde_n VSS sg13_lv_nmos w=0.6u l=0.13u
+XND2 wde_n WE VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+XPD3 wde_1 wde_b VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XND3 wde_1 wde_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XPD4 wde_2 wde_1 VDD VDD sg13_lv_pmos w=1.5u l=0.13u
+XND4 wde_2 wde_1 VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+XPD5 WDE wde_2 VDD VDD sg13_lv_pmos w=4u l=0.13u    ; 32 write-driver gates across the columns
+XND5 WDE wde_2 VSS VSS sg13_lv_nmos w=1.6u l=0.13u
+
+* replica of the row path
+* The replica copies the WLEN path, a row gate and a wordline driver into a
+* wordline-sized load, so precharge and the latches wait for a wordline's fall at every corner.
+XPF1 rep_b ck VDD VDD sg13_lv_pmos w=1u l=0.13u
+XPF2 rep_b VDD VDD VDD sg13_lv_pmos w=1u l=0.13u
+XNF1 rep_b ck rep_n VSS sg13_lv_nmos w=1u l=0.13u
+XNF2 rep_n VDD VSS VSS sg13_lv_nmos w=1u l=0.13u
+XPF3 rep_1 rep_b VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XNF3 rep_1 rep_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XPF4 rep_2 rep_1 VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+XNF4 rep_2 rep_1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XPF5 rep_en rep_2 VDD VDD sg13_lv_pmos w=3u l=0.13u
+XNF5 rep_en rep_2 VSS VSS sg13_lv_nmos w=1.2u l=0.13u
+XCF1 rep_en VSS cparasitic c=15f                   ; estimate, sixteen row-gate inputs and the WLEN wire
+XPF6 rep_row_b rep_en VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XPF7 rep_row_b VDD VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XPF8 rep_row_b VDD VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XNF6 rep_row_b rep_en rep_n1 VSS sg13_lv_nmos w=0.9u l=0.13u
+XNF7 rep_n1 VDD rep_n2 VSS sg13_lv_nmos w=0.9u l=0.13u
+XNF8 rep_n2 VDD VSS VSS sg13_lv_nmos w=0.9u l=0.13u
+Xrepdrv rep_row_b rep_wl VDD VSS wordline_driver
+XCF2 rep_wl VSS cparasitic c=4.5f                  ; estimate, wordline wire of 18 cells
+XGL VSS rep_wl VSS VSS sg13_lv_nmos w=5.4u l=0.13u ng=36   ; pass gates of 18 cells, grounded so they never leak
+
+* delayed clock, two gates past the replica wordline
+XPF9 rep_wl_b rep_wl VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XNF9 rep_wl_b rep_wl VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XPF10 ck_d rep_wl_b VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+XNF10 ck_d rep_wl_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+
+* precharge off while ck or ck_d is high
+XPP1 pch_n_p ck VDD VDD sg13_lv_pmos w=2u l=0.13u
+XPP2 pch_n ck_d pch_n_p VDD sg13_lv_pmos w=2u l=0.13u
+XNP1 pch_n ck VSS VSS sg13_lv_nmos w=1u l=0.13u
+XNP2 pch_n ck_d VSS VSS sg13_lv_nmos w=1u l=0.13u
+XPP3 pch_1 pch_n VDD VDD sg13_lv_pmos w=2.4u l=0.13u
+XNP3 pch_1 pch_n VSS VSS sg13_lv_nmos w=1u l=0.13u
+XPP4 pch_2 pch_1 VDD VDD sg13_lv_pmos w=3u l=0.13u
+XNP4 pch_2 pch_1 VSS VSS sg13_lv_nmos w=1.2u l=0.13u
+XPP5 PCH_B pch_2 VDD VDD sg13_lv_pmos w=8u l=0.13u   ; 48 precharge gates across the columns
+XNP5 PCH_B pch_2 VSS VSS sg13_lv_nmos w=3u l=0.13u
+
+* latch enable, the complement of PCH_B
+XPL1 LE pch_1 VDD VDD sg13_lv_pmos w=3u l=0.13u     ; 22 input latches
+XNL1 LE pch_1 VSS VSS sg13_lv_nmos w=1.2u l=0.13u
+.ends control

@@ -1,0 +1,65 @@
+"""Generated netlists and decks"""
+
+import pathlib
+import sys
+import unittest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "spice"))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import make_badlane  # noqa: E402
+import make_benches  # noqa: E402
+
+
+class CommittedFiles(unittest.TestCase):
+    def test_top_level_is_current(self):
+        print("generated: spice/badlane.sp matches its script")
+        self.assertEqual((ROOT / "spice" / "badlane.sp").read_text(), make_badlane.netlist())
+
+    def test_decks_are_current(self):
+        for name, writer in sorted(make_benches.DECKS.items()):
+            print(f"generated: benches/{name}.sp matches its script")
+            self.assertEqual((ROOT / "benches" / f"{name}.sp").read_text(), writer(), name)
+
+
+class Pattern(unittest.TestCase):
+    def test_every_read_moves_every_output(self):
+        print("pattern: each checkerboard read changes every Q")
+        state = make_benches.START_Q
+        reads = 0
+        for operation, _, word in make_benches.CHECKERBOARD:
+            if operation == "read":
+                self.assertEqual(state ^ word, 0xFFFF)
+                state = word
+                reads += 1
+        self.assertEqual(reads, 4)
+
+    def test_reads_return_what_was_written(self):
+        print("pattern: each read expects the last word written to its row")
+        for pattern in (make_benches.CHECKERBOARD, make_benches.POWER):
+            memory = dict(enumerate(make_benches.START_WORDS))
+            for operation, row, word in pattern:
+                if operation == "read":
+                    self.assertEqual(memory[row], word)
+                else:
+                    memory[row] = word
+
+    def test_ripple_covers_its_period(self):
+        print("pattern: the four reads meet the ripple at four phases a nanosecond apart")
+        reads = [make_benches.edge_ns(cycle) for cycle, (operation, _, _)
+                 in enumerate(make_benches.CHECKERBOARD) if operation == "read"]
+        shifts = [edge - make_benches.PERIOD_NS / 2 for edge in reads]
+        fields = make_benches.ripple_pwl(shifts, make_benches.edge_ns(8)).split()
+        pairs = [(float(fields[i].rstrip("n")), fields[i + 1]) for i in range(0, len(fields), 2)]
+        falls = [(first[0] + second[0]) / 2 for first, second in zip(pairs, pairs[1:])
+                 if first[1].startswith("{vdd+") and second[1].startswith("{vdd-")]
+        phases = sorted(round(edge - max(fall for fall in falls if fall <= edge + 1e-6), 3)
+                        for edge in reads)
+        self.assertEqual(len(set(phase % make_benches.RIPPLE_PERIOD_NS for phase in phases)), 4)
+        gaps = sorted(phase % make_benches.RIPPLE_PERIOD_NS for phase in phases)
+        self.assertEqual([round(b - a, 3) for a, b in zip(gaps, gaps[1:])], [1.0, 1.0, 1.0])
+
+
+if __name__ == "__main__":
+    unittest.main(verbosity=2)

@@ -1,0 +1,274 @@
+"""Whole-macro waveform figures"""
+
+import pathlib
+import sys
+import tempfile
+import unittest
+
+import numpy
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
+
+import make_benches as plan  # noqa: E402
+import waveforms  # noqa: E402
+
+VDD = 1.2
+NS = 1e-9
+STEP = 10e-12
+
+
+def ramp(time, start, stop, begin, end, width=0.1 * NS):
+    """A level moving from begin to end, centred on start, held until stop."""
+    rising = numpy.clip((time - (start - width / 2)) / width, 0, 1)
+    values = begin + (end - begin) * rising
+    if stop is not None:
+        back = numpy.clip((time - (stop - width / 2)) / width, 0, 1)
+        values = values + (begin - end) * back
+    return values
+
+
+class Pattern:
+    """Synthetic waveforms of a clean run of the checkerboard pattern."""
+
+    def __init__(self, access_ns=1.0, slow_bit=None, slow_ns=None, split_v=0.12):
+        self.pattern = plan.CHECKERBOARD
+        self.stop = plan.edge_ns(len(self.pattern)) * NS
+        self.time = numpy.arange(0, self.stop + STEP / 2, STEP)
+        self.edges = [plan.edge_ns(cycle) * NS for cycle in range(len(self.pattern))]
+        half = plan.PERIOD_NS / 2 * NS
+        time = self.time
+        waves = {"time": time}
+        waves["v(clk)"] = sum(ramp(time, edge, edge + half, 0, VDD) for edge in self.edges)
+        waves["v(xmacro.pch_b)"] = sum(ramp(time, edge + 0.1 * NS, edge + half + 0.6 * NS, 0, VDD)
+                                       for edge in self.edges)
+        waves["v(xmacro.sae)"] = sum(
+            ramp(time, edge + 0.9 * NS, edge + half, 0, VDD)
+            for edge, cycle in zip(self.edges, self.pattern) if cycle[0] == "read")
+        for row in (0, 15):
+            waves[f"v(xmacro.wl{row})"] = sum(
+                ramp(time, edge + 0.4 * NS, edge + half + 0.3 * NS, 0, VDD)
+                for edge, cycle in zip(self.edges, self.pattern) if cycle[1] == row)
+        state = plan.START_Q
+        q = {bit: numpy.full(time.shape, VDD * ((state >> bit) & 1)) for bit in range(plan.BITS)}
+        line = {bit: numpy.full(time.shape, VDD) for bit in range(plan.BITS)}
+        line_b = {bit: numpy.full(time.shape, VDD) for bit in range(plan.BITS)}
+        for edge, (operation, _, word) in zip(self.edges, self.pattern):
+            if operation != "read":
+                continue
+            for bit in range(plan.BITS):
+                new = (word >> bit) & 1
+                old = (state >> bit) & 1
+                delay = slow_ns if bit == slow_bit else access_ns
+                if new != old:
+                    q[bit] = q[bit] + ramp(time, edge + delay * NS, None, 0, VDD * (new - old))
+                droop = ramp(time, edge + 0.9 * NS, edge + half + 0.6 * NS, 0, -split_v,
+                             width=1.8 * NS)
+                if new:
+                    line_b[bit] = line_b[bit] + droop
+                else:
+                    line[bit] = line[bit] + droop
+            state = word
+        for bit in range(plan.BITS):
+            waves[f"v(q{bit})"] = q[bit]
+            waves[f"v(xmacro.bl{bit})"] = line[bit]
+            waves[f"v(xmacro.blb{bit})"] = line_b[bit]
+        waves.update(storage(time, plan.expected_storage()))
+        self.waves = waves
+
+
+def storage(time, levels):
+    return {name: numpy.full(time.shape, VDD * one) for name, one in levels.items()}
+
+
+def write_waves(folder, prefix, waves, chunk=40):
+    names = [name for name in waves if name != "time"]
+    for index, start in enumerate(range(0, len(names), chunk)):
+        part = names[start:start + chunk]
+        rows = numpy.column_stack([waves["time"]] + [waves[name] for name in part])
+        header = " ".join(["time"] + part)
+        numpy.savetxt(pathlib.Path(folder) / f"{prefix}{index}", rows, header=header, comments="")
+
+
+class CrossingTest(unittest.TestCase):
+    def test_known_crossing(self):
+        print("crossing of a ramp at a known time")
+        time = numpy.linspace(0, 10 * NS, 1001)
+        values = numpy.clip((time - 2 * NS) / (4 * NS), 0, 1) * VDD
+        rising = waveforms.crossings(time, values, VDD / 2, rising=True)
+        self.assertEqual(rising.size, 1)
+        self.assertAlmostEqual(rising[0] / NS, 4.0, places=6)
+        self.assertEqual(waveforms.crossings(time, values, VDD / 2, rising=False).size, 0)
+
+
+class CheckerboardTest(unittest.TestCase):
+    def test_clean_pattern(self):
+        print("checkerboard: clean pattern with a 1.0 ns access")
+        figures = waveforms.checkerboard(Pattern().waves, VDD, plan.CHECKERBOARD)
+        self.assertAlmostEqual(figures["access_ns"], 1.0, delta=0.02)
+        self.assertEqual(figures["bit_errors"], 0)
+        self.assertAlmostEqual(figures["split_mv"], 60, delta=6)
+        self.assertAlmostEqual(figures["wl_off_to_precharge_ps"], 260, delta=5)
+
+    def test_slowest_bit_is_taken(self):
+        print("checkerboard: the slowest bit sets the access, whichever bit it is")
+        for bit in (0, 15):
+            figures = waveforms.checkerboard(Pattern(slow_bit=bit, slow_ns=2.3).waves, VDD,
+                                             plan.CHECKERBOARD)
+            self.assertAlmostEqual(figures["access_ns"], 2.3, delta=0.02)
+
+    def test_wrong_bit_counts(self):
+        print("checkerboard: an output that never reaches its value is an error")
+        pattern = Pattern(slow_bit=3, slow_ns=7.9)
+        figures = waveforms.checkerboard(pattern.waves, VDD, plan.CHECKERBOARD)
+        self.assertEqual(figures["bit_errors"], 4)
+
+    def test_output_moving_in_write(self):
+        print("checkerboard: an output that moves in a write cycle is an error")
+        pattern = Pattern()
+        edge = pattern.edges[4]
+        pattern.waves["v(q2)"] = pattern.waves["v(q2)"] + ramp(pattern.time, edge + 1 * NS,
+                                                               edge + 2 * NS, 0, 0.5)
+        figures = waveforms.checkerboard(pattern.waves, VDD, plan.CHECKERBOARD)
+        self.assertEqual(figures["bit_errors"], 1)
+
+    def test_wrong_split_sign(self):
+        print("checkerboard: a split the wrong way is negative")
+        pattern = Pattern()
+        bl = pattern.waves["v(xmacro.bl5)"]
+        pattern.waves["v(xmacro.bl5)"] = pattern.waves["v(xmacro.blb5)"]
+        pattern.waves["v(xmacro.blb5)"] = bl
+        figures = waveforms.checkerboard(pattern.waves, VDD, plan.CHECKERBOARD)
+        self.assertLess(figures["split_mv"], -50)
+
+    def test_precharge_too_early(self):
+        print("checkerboard: precharge before the wordline is low gives a negative gap")
+        pattern = Pattern()
+        half = plan.PERIOD_NS / 2 * NS
+        pattern.waves["v(xmacro.wl15)"] = sum(
+            ramp(pattern.time, edge + 0.4 * NS, edge + half + 0.9 * NS, 0, VDD)
+            for edge, cycle in zip(pattern.edges, plan.CHECKERBOARD) if cycle[1] == 15)
+        figures = waveforms.checkerboard(pattern.waves, VDD, plan.CHECKERBOARD)
+        self.assertLess(figures["wl_off_to_precharge_ps"], -200)
+
+    def test_storage_between_rails(self):
+        print("checkerboard: a cell at mid-supply as the window opens fails")
+        pattern = Pattern()
+        pattern.waves["v(xmacro.xarray.xr0c7.q)"][:] = VDD / 2
+        with self.assertRaises(waveforms.MeasurementError):
+            waveforms.checkerboard(pattern.waves, VDD, plan.CHECKERBOARD)
+
+    def test_storage_on_wrong_rail(self):
+        print("checkerboard: a cell that powered up in the other state fails")
+        pattern = Pattern()
+        name = "v(xmacro.xarray.xr15c3.q)"
+        pattern.waves[name] = VDD - pattern.waves[name]
+        with self.assertRaises(waveforms.MeasurementError):
+            waveforms.checkerboard(pattern.waves, VDD, plan.CHECKERBOARD)
+
+    def test_missing_vector(self):
+        print("checkerboard: a missing vector fails")
+        pattern = Pattern()
+        del pattern.waves["v(q9)"]
+        with self.assertRaises(waveforms.MeasurementError):
+            waveforms.checkerboard(pattern.waves, VDD, plan.CHECKERBOARD)
+
+
+class FileTest(unittest.TestCase):
+    def test_round_trip(self):
+        print("files: written vectors read back")
+        pattern = Pattern()
+        with tempfile.TemporaryDirectory() as folder:
+            write_waves(folder, "pattern", pattern.waves)
+            waves = waveforms.read_waves(folder, "pattern")
+        self.assertEqual(set(waves), set(pattern.waves))
+        figures = waveforms.checkerboard(waves, VDD, plan.CHECKERBOARD)
+        self.assertAlmostEqual(figures["access_ns"], 1.0, delta=0.02)
+
+    def test_missing_files(self):
+        print("files: no files fails")
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(waveforms.MeasurementError):
+                waveforms.read_waves(folder, "pattern")
+
+    def test_garbled_file(self):
+        print("files: a garbled sample fails")
+        with tempfile.TemporaryDirectory() as folder:
+            path = pathlib.Path(folder) / "pattern0"
+            path.write_text("time v(clk)\n0 0\n1e-9 zero\n2e-9 1.2\n")
+            with self.assertRaises(waveforms.MeasurementError):
+                waveforms.read_waves(folder, "pattern")
+
+    def test_short_row(self):
+        print("files: a row of the wrong width fails")
+        with tempfile.TemporaryDirectory() as folder:
+            path = pathlib.Path(folder) / "pattern0"
+            path.write_text("time v(clk) v(q0)\n0 0 0\n1e-9 1.2\n2e-9 1.2 0\n")
+            with self.assertRaises(waveforms.MeasurementError):
+                waveforms.read_waves(folder, "pattern")
+
+
+class SupplyTest(unittest.TestCase):
+    def supply_waves(self, current):
+        pattern = Pattern()
+        waves = {name: value for name, value in pattern.waves.items()
+                 if name in ("time", "v(clk)") or ".xr" in name or "latch" in name}
+        waves["v(vdd)"] = numpy.full(pattern.time.shape, VDD)
+        waves["i(vsupply)"] = numpy.full(pattern.time.shape, -current)
+        return waves
+
+    def test_power_known(self):
+        print("power: 0.5 mA at 1.2 V is 0.6 mW")
+        figures = waveforms.power(self.supply_waves(0.5e-3), VDD, plan.CHECKERBOARD)
+        self.assertAlmostEqual(figures["power_mw"], 0.6, places=3)
+
+    def test_power_wrong_sign(self):
+        print("power: a supply that takes power back fails")
+        with self.assertRaises(waveforms.MeasurementError):
+            waveforms.power(self.supply_waves(-0.5e-3), VDD, plan.CHECKERBOARD)
+
+    def test_leakage_known(self):
+        print("leakage: parts add up and divide by 256 bits")
+        time = numpy.arange(0, (plan.LEAK_START_NS + plan.LEAK_WINDOW_NS) * NS + STEP / 2, STEP)
+        waves = {"time": time,
+                 "i(varray)": numpy.full(time.shape, -512e-9),
+                 "i(vcolumn)": numpy.full(time.shape, -200e-9),
+                 "i(vrow)": numpy.full(time.shape, -56e-9)}
+        waves.update(storage(time, plan.expected_storage()))
+        figures = waveforms.leakage(waves, VDD)
+        self.assertAlmostEqual(figures["leak_cells_na"], 512, places=3)
+        self.assertAlmostEqual(figures["leak_columns_na"], 200, places=3)
+        self.assertAlmostEqual(figures["leak_rows_na"], 56, places=3)
+        self.assertAlmostEqual(figures["leak_na_per_bit"], 3.0, places=4)
+
+    def test_leakage_short_run(self):
+        print("leakage: a run shorter than the window fails")
+        time = numpy.arange(0, 10 * NS, STEP)
+        waves = {"time": time, "i(varray)": -numpy.ones(time.shape) * 1e-9,
+                 "i(vcolumn)": -numpy.ones(time.shape) * 1e-9,
+                 "i(vrow)": -numpy.ones(time.shape) * 1e-9}
+        with self.assertRaises(waveforms.MeasurementError):
+            waveforms.leakage(waves, VDD)
+
+
+class SplitTest(unittest.TestCase):
+    def test_known_split(self):
+        print("bitline split: read at the sense-enable crossing")
+        time = numpy.arange(0, 4.5 * NS, STEP)
+        edge = 2 * NS
+        waves = {"time": time,
+                 "v(clk)": ramp(time, edge, None, 0, VDD),
+                 "v(sae)": ramp(time, edge + 1.0 * NS, None, 0, VDD),
+                 "v(blb0)": numpy.full(time.shape, VDD),
+                 "v(bl0)": VDD - numpy.clip((time - edge - 0.5 * NS) / NS, 0, None) * 0.2}
+        waves.update(storage(time, plan.split_storage()))
+        figures = waveforms.bitline_split(waves, VDD)
+        self.assertAlmostEqual(figures["split_mv"], 100, delta=1)
+        waves["v(bl0)"], waves["v(blb0)"] = waves["v(blb0)"], waves["v(bl0)"]
+        self.assertAlmostEqual(waveforms.bitline_split(waves, VDD)["split_mv"], -100, delta=1)
+        waves["v(xr0c0.q)"] = VDD - waves["v(xr0c0.q)"]
+        with self.assertRaises(waveforms.MeasurementError):
+            waveforms.bitline_split(waves, VDD)
+
+
+if __name__ == "__main__":
+    unittest.main(verbosity=2)
