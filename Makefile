@@ -5,12 +5,20 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 
-.PHONY: all netlists checkerboard sim unit test signoff pending cpu clean
+GENERATED := build/generated
+
+.PHONY: all netlists update checkerboard sim unit test signoff pending cpu clean
 
 all: netlists
 
-# Generated netlists and decks
+# Generated netlists and decks, built apart so that sign-off compares them with the committed ones
 netlists:
+	$(PYTHON) spice/make_array.py netlist --output $(GENERATED)/spice/array.sp
+	$(PYTHON) spice/make_badlane.py $(GENERATED)/spice/badlane.sp
+	$(PYTHON) benches/make_benches.py --folder $(GENERATED)/benches
+
+# Rewrite the committed netlists and decks after a change to their scripts
+update:
 	$(PYTHON) spice/make_array.py netlist
 	$(PYTHON) spice/make_badlane.py
 	$(PYTHON) benches/make_benches.py

@@ -25,6 +25,7 @@ STEP = "10p"
 LEAK_START_NS = 20.0
 LEAK_WINDOW_NS = 20.0
 SPLIT_EDGE_NS = 2.0
+POWER_TAIL_NS = 1.0
 SPLIT_AFTER_NS = 2.5
 
 # Cycles of each pattern: (operation, row, word), operation read, write or both
@@ -220,7 +221,7 @@ def checkerboard(vdd_value=1.2):
 
 def power(vdd_value=1.2):
     pattern = POWER
-    stop = edge_ns(len(pattern))
+    stop = edge_ns(len(pattern)) + POWER_TAIL_NS
     macro_pins = " ".join(pin_list())
     vectors = ["v(CLK)", "v(VDD)", "i(Vsupply)"] + storage_vectors()
     lines = [
@@ -334,7 +335,7 @@ def bitline_split(vdd_value=1.2):
               "", "* the rest of row 0, and its ring cells on grounded bitlines"]
     for bit in range(1, BITS):
         lines.append(f"Xr0c{bit} bl{bit} blb{bit} wl0 VDD VDD 0 bitcell")
-    lines += ["Xring_left 0 0 0 0 VDD 0 bitcell", "Xring_right 0 0 0 0 VDD 0 bitcell",
+    lines += ["Xring_left 0 0 wl0 0 VDD 0 bitcell", "Xring_right 0 0 wl0 0 VDD 0 bitcell",
               "", "* column circuits"]
     for bit in range(BITS):
         lines.append(f"Xpre{bit} bl{bit} blb{bit} pch_b VDD precharge")
@@ -375,9 +376,18 @@ DECKS = {"checkerboard": checkerboard, "power": power, "leakage": leakage,
 
 
 def main(argv):
-    names = argv[1:] or sorted(DECKS)
-    for name in names:
-        target = HERE / f"{name}.sp"
+    arguments = argv[1:]
+    folder = HERE
+    if arguments[:1] == ["--folder"]:
+        folder = pathlib.Path(arguments[1])
+        arguments = arguments[2:]
+    unknown = [name for name in arguments if name not in DECKS]
+    if unknown:
+        print(f"no deck named {' '.join(unknown)}; decks are {' '.join(sorted(DECKS))}", file=sys.stderr)
+        return 2
+    folder.mkdir(parents=True, exist_ok=True)
+    for name in arguments or sorted(DECKS):
+        target = folder / f"{name}.sp"
         print(f"writing {target}")
         target.write_text(DECKS[name]())
     return 0

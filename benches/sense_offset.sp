@@ -9,13 +9,14 @@ VSAE sae_in 0 pulse(0 {vdd} 0.8n 100p 100p 5n 10n)
 XSAEBUF SAE sae_in VDD 0 sg13g2_buf_2
 
 * bitline feeds
-* The low line ramps down from VDD once the sense amplifier is reset, as a read would pull it.
+* The lower line ramps away from VDD after 0.1 ns, as a cell would pull it, and settles
+* through 2 kohm well before sense enable at 0.95 ns.
 VBL bl_feed 0 pulse({vdd} {vdd} 0.1n 200p 200p 5n 10n)
 VBLB blb_feed 0 pulse({vdd} {vdd} 0.1n 200p 200p 5n 10n)
 RBL bl_feed BL 2k
 RBLB blb_feed BLB 2k
 
-* bitline load, estimate: 25 fF of array and 12 fF of column circuits a line
+* bitline load, estimated as 25 fF of array and 12 fF of column circuits a line
 XCBL BL 0 cparasitic c=37f
 XCBLB BLB 0 cparasitic c=37f
 
@@ -23,7 +24,7 @@ XCBLB BLB 0 cparasitic c=37f
 XSA BL BLB SAE Q VDD 0 sense_amp
 .ic v(xsa.latch_q)=0 v(xsa.latch_qb)={vdd}
 
-* Q load, wire estimate
+* Q load, wire estimated at 10 fF
 XQLOAD q_load Q VDD 0 sg13g2_buf_1
 XCQ Q 0 cparasitic c=10f
 
@@ -31,7 +32,6 @@ XCQ Q 0 cparasitic c=10f
 let low = 0.1 * supply
 let high = 0.9 * supply
 let half = 0.5 * supply
-let t_sense = 0.85e-9
 let lo = -0.08
 let hi = 0.08
 let runs = 0
@@ -51,7 +51,8 @@ dowhile runs < 11
     let input = (lo + hi) / 2
   end
 
-  * A circuit without mismatch balances at zero, where it stays metastable past the window.
+  * Probe 0.3 mV first rather than zero, because a circuit without mismatch balances at
+  * zero and stays metastable past the end of the run.
   if runs = 2
     let input = 0.0003
   end
@@ -68,7 +69,7 @@ dowhile runs < 11
   alter @vblb[pulse] = [ $&supply $&blb_level 0.1n 200p 200p 5n 10n ]
   tran 10p 4n
 
-  * check the latch rails at sense and at the end
+  * check the latch rails before sense enable and at the end
   let q_start = -99
   let qb_start = -99
   meas tran q_start find v(xsa.latch_q) at=0.85n > /dev/null
@@ -104,7 +105,8 @@ dowhile runs < 11
   if (qb_end > half) eq decision
     let broken = 1
   end
-  echo "run $&runs input_mv $&input decision $&decision"
+  let input_mv = input * 1000
+  echo "run $&runs input $&input_mv mV decision $&decision"
 
   * time the read of a 1 at the top of the range
   if runs = 1

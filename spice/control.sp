@@ -64,15 +64,15 @@ XNF4 rep_2 rep_1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XPF5 rep_en rep_2 VDD VDD sg13_lv_pmos w=3u l=0.13u
 XNF5 rep_en rep_2 VSS VSS sg13_lv_nmos w=1.2u l=0.13u
 XCF1 rep_en VSS cparasitic c=15f                   ; estimate, sixteen row-gate inputs and the WLEN wire
-XPF6 rep_row_b rep_en VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XPF7 rep_row_b VDD VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XPF8 rep_row_b VDD VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XNF6 rep_row_b rep_en rep_n1 VSS sg13_lv_nmos w=0.9u l=0.13u
-XNF7 rep_n1 VDD rep_n2 VSS sg13_lv_nmos w=0.9u l=0.13u
-XNF8 rep_n2 VDD VSS VSS sg13_lv_nmos w=0.9u l=0.13u
+XPF6 rep_row_b rep_en VDD VDD sg13_lv_pmos w=0.3u l=0.13u   ; row gate as in the decoder
+XPF7 rep_row_b VDD VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XPF8 rep_row_b VDD VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XNF6 rep_row_b rep_en rep_n1 VSS sg13_lv_nmos w=0.45u l=0.13u
+XNF7 rep_n1 VDD rep_n2 VSS sg13_lv_nmos w=0.45u l=0.13u
+XNF8 rep_n2 VDD VSS VSS sg13_lv_nmos w=0.45u l=0.13u
 Xrepdrv rep_row_b rep_wl VDD VSS wordline_driver
 XCF2 rep_wl VSS cparasitic c=4.5f                  ; estimate, wordline wire of 18 cells
-XGL VSS rep_wl VSS VSS sg13_lv_nmos w=5.4u l=0.13u ng=36   ; pass gates of 18 cells, grounded so they never leak
+XGL VSS rep_wl VSS VSS sg13_lv_nmos w=7.2u l=0.13u ng=36   ; pass gates of 18 cells, grounded so they never leak
 
 * delayed clock, two gates past the replica wordline
 XPF9 rep_wl_b rep_wl VDD VDD sg13_lv_pmos w=0.6u l=0.13u

@@ -49,17 +49,21 @@ def netlist_text():
 
     # put ring rows on the real bitlines
     lines.append("")
-    lines.append("* dummy ring, unpowered, wordlines at VSS")
+    lines.append("* dummy ring, unpowered")
     for name, column in ring_cells():
         if column is None:
             continue
         lines.append(f"{name} BL{column} BLB{column} VSS VSS VDD VSS bitcell")
 
-    # tie ring columns to VSS
+    # tie ring column bitlines to VSS
+    # The side cells beside a real row sit on its wordline, as the drawn wordline runs through
+    # them, so the wordline carries the load of the ring's two cells. The corners stay at VSS.
     for name, column in ring_cells():
         if column is not None:
             continue
-        lines.append(f"{name} VSS VSS VSS VSS VDD VSS bitcell")
+        position = int(name[len("xring_") + 1:])
+        wordline = f"WL{position - 1}" if 1 <= position <= ROWS else "VSS"
+        lines.append(f"{name} VSS VSS {wordline} VSS VDD VSS bitcell")
 
     lines.append("")
     lines.append(".ends array")
@@ -133,6 +137,7 @@ def main(argv=None):
     # write the netlist
     if args.command == "netlist":
         text = netlist_text()
+        os.makedirs(os.path.dirname(os.path.abspath(args.output)), exist_ok=True)
         with open(args.output, "w") as handle:
             handle.write(text)
         print(f"make_array: wrote {args.output} ({ROWS * COLUMNS} cells, {RING_CELLS} ring cells)",

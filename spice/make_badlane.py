@@ -110,12 +110,13 @@ def netlist(name="badlane", split=False):
     return "\n".join(out)
 
 
-def main():
-    target = pathlib.Path(__file__).with_name("badlane.sp")
+def main(argv):
+    target = pathlib.Path(argv[1]) if len(argv) > 1 else pathlib.Path(__file__).with_name("badlane.sp")
     print(f"writing {target}")
+    target.parent.mkdir(parents=True, exist_ok=True)
     target.write_text(netlist())
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv))

@@ -5,22 +5,9 @@ import sys
 import unittest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "spice"))
 sys.path.insert(0, str(ROOT / "benches"))
 
-import make_badlane  # noqa: E402
 import make_benches  # noqa: E402
-
-
-class CommittedFiles(unittest.TestCase):
-    def test_top_level_is_current(self):
-        print("generated: spice/badlane.sp matches its script")
-        self.assertEqual((ROOT / "spice" / "badlane.sp").read_text(), make_badlane.netlist())
-
-    def test_decks_are_current(self):
-        for name, writer in sorted(make_benches.DECKS.items()):
-            print(f"generated: benches/{name}.sp matches its script")
-            self.assertEqual((ROOT / "benches" / f"{name}.sp").read_text(), writer(), name)
 
 
 class Pattern(unittest.TestCase):

@@ -221,6 +221,16 @@ class SupplyTest(unittest.TestCase):
         figures = waveforms.power(self.supply_waves(0.5e-3), VDD, plan.CHECKERBOARD)
         self.assertAlmostEqual(figures["power_mw"], 0.6, places=3)
 
+    def test_power_late_clock(self):
+        print("power: the window follows the clock as buffered, and a run that stops short fails")
+        waves = self.supply_waves(0.5e-3)
+        time = waves["time"]
+        late = {name: numpy.interp(time - 0.05 * NS, time, value) for name, value in waves.items()
+                if name != "time"}
+        late["time"] = time
+        with self.assertRaises(waveforms.MeasurementError):
+            waveforms.power(late, VDD, plan.CHECKERBOARD)
+
     def test_power_wrong_sign(self):
         print("power: a supply that takes power back fails")
         with self.assertRaises(waveforms.MeasurementError):

@@ -1,0 +1,78 @@
+Design failures
+===============
+
+Each note gives what failed while the macro was built, its cause and the fix. Figures are
+schematic and come from ``signoff sim`` runs of the named bench at the named corner.
+
+Bitcell pull-up leaked too much
+-------------------------------
+
+At 0.15/0.18 um the pull-up left the cell at 1.70 nA at ff, 1.32 V and 85 C, too close to the
+2.0 nA share once mismatch raises the mean. The pull-up was lengthened to 0.25 um, which gives
+1.52 nA and costs about 9 mV of read margin at fs.
+
+Narrow devices leak more than their width suggests
+--------------------------------------------------
+
+A 0.15/0.18 um PMOS leaks 0.50 nA at ff, not the 0.2 nA that 1.3 nA/um would give, and a
+0.15 um pass gate leaked more than a 0.20 um one (1.61 nA against 1.51 nA for the whole cell).
+The pass gate is kept at 0.20 um, and the leakage of the row circuits was taken from
+transient runs rather than from per-micron figures.
+
+Second sweep of the butterfly voided
+------------------------------------
+
+The second ``dc`` sweep of read_snm failed with a syntax error, because ``$&supply`` named a
+vector of the operating-point plot and another plot was current after the first sweep. The
+value is now copied into a control variable with ``set`` before the sweeps.
+
+Row decoder leaked 40 nA
+------------------------
+
+The row circuits drew 119 nA at ff, 40 nA of it in the decoder, whose PMOS were at the
+minimum length although three of four predecoded lines hold them off in standby. Those PMOS
+went to L = 0.18 um and the line drivers' PMOS from 0.60 to 0.45 um. The decoder fell to
+21.7 nA and the rows with their drivers to 100.6 nA, with the ss wordline delay unchanged.
+
+Wordline driver sized for the real load only
+--------------------------------------------
+
+With a 40 fF wordline the driver reaches the far end in 426 ps at ss, over the 0.40 ns budget.
+It meets the budget up to about 32 fF. The estimated load is 13 fF, so the driver was left as it
+is and must be checked again against the extracted wordline.
+
+Precharge released too late
+---------------------------
+
+The first PCH_B driver (4 um over 1.6 um, behind 1.5 um stages) turned precharge off 0.34 ns
+after the clock at tt, after WLEN had risen and only 0.12 ns ahead of the wordline, because it
+drives 48 precharge gates. The NOR and the three stages behind it were widened (final stage
+8 um over 3 um). Precharge is now above 90% of the supply 130 ps before the wordline reaches
+10% at tt, and 170 ps ahead at ss.
+
+Operating point lost at ss
+--------------------------
+
+At ss and 0 C the operating point of the bitline_split bench failed in gmin and source stepping,
+and ngspice fell back to a transient operating point that ignored the .ic lines, so the read
+cell started in the opposite state. The bench printed a split of -1044 mV. The delay chain of
+the sense timer was the cause; a single ``.nodeset`` on the timer's clock input (CLK starts low in
+every bench) lets the operating point converge at once. The storage check of every bench now
+also fails when a node sits on the other rail from its .ic, not only between the rails.
+
+A net named le
+--------------
+
+``wrdata`` stopped with a syntax error on ``v(le)``, because ``le`` is a comparison operator in
+ngspice expressions. The latch-enable net is named ``latch_enable``.
+
+Sense enable far too late
+-------------------------
+
+With eight delay stages SAE fired 0.41 ns after the wordline at tt and the bitline had swung
+1.15 V by then. The cell reads with more than 30 uA at ss and sf, and the light bitline
+develops 150 mV within 100 ps of the wordline's 50% point at sf and 42 ps at ff. A timer set for
+120 to 150 mV at sf would sit closer to the wordline than the spread between the two paths over
+the corners. The chain was cut to four stages, which fires SAE 160 ps after the wordline at sf
+and 83 ps at ff, for a nominal split of 280 mV at sf and 300 to 360 mV elsewhere
+(bitline_split bench, nominal, all five corners).

@@ -1,0 +1,83 @@
+# Badlane
+
+Badlane is a 256-bit single-port 6T SRAM macro, 16 words of 16 bits, for the flow-state and
+lookup tables of a packet-switch chip. It is built on IHP SG13G2 from sg13_lv devices, runs from
+1.2 V and is clocked at 125 MHz. Every analog block is a hand-written SPICE subcircuit for ngspice.
+The bitcell, the sense amplifier and the sense timer are sized from a yield budget, in which
+Pelgrom's law turns device area into a mismatch allowance for each cell and each column
+(doc/yield_budget.rst).
+
+```
+ CLK ──► control ──┬─ PCH_B ────────────► precharge ×16 ─┐
+ RE,WE ─► latch ─► │─ WLEN ─┐                             │ BL/BLB[15:0]
+ A[3:0] ► latch ─► row_decoder ─► wordline_driver ×16 ─WL─► array 16×16 + dummy ring
+ D[15:0] ► latch ──┴─ WDE ────────► write_driver ×16 ────┤
+                   └─ sense_timer ─ SAE ─► sense_amp ×16 ─┴─► Q[15:0]
+```
+
+A read is launched by the rising clock edge. The word appears on Q about 1.2 ns later and is held
+by the sense amplifiers' set-reset latches until the next read. Write and idle cycles never move Q.
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| CLK | in | clock, rising edge starts a cycle, 8 ns period |
+| RE | in | read enable, sampled at the rising edge |
+| WE | in | write enable, sampled at the rising edge; with RE also high the cycle is a write |
+| A0..A3 | in | word address, A0 is the least significant bit |
+| D0..D15 | in | write data |
+| Q0..Q15 | out | read data, held until the next read |
+| VDD, VSS | supply | 1.2 V nominal, 1.08 to 1.32 V |
+
+Every input must be stable from 0.5 ns before to 0.5 ns after the rising clock edge (setup and
+hold at the pin). The input latches are transparent while the clock is low and close shortly
+after the rising edge, so a controller must not change an input within the hold time. With
+neither RE nor WE, the cycle is idle: no wordline rises and no sense happens.
+
+## Results
+
+All figures below are schematic (transistor netlists with estimated wire loads, no drawn
+layout yet). They come from the sign-off benches named in the last column, run by
+`signoff run signoff/badlane.toml` (report in build/signoff/badlane/report.json) unless a
+figure names another run. The specification's rows on the access time and the checkerboard
+call for the extracted array, which is not drawn yet, so these rows stand open in
+signoff/pending.
+
+| figure | limit | tt | worst corner | run |
+|---|---|---|---|---|
+| read access, CLK to last Q (ns) | ≤ 4.5 | see table | | checkerboard, schematic |
+
+The table is filled in from the sign-off report of the current configuration; see
+doc/datasheet.rst for every corner.
+
+## Use
+
+You need ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with NumPy, and the
+sign-off command `signoff`, which the project needs and does not contain. Only a `signoff run`
+whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that fails is
+listed in signoff/pending.
+
+Run the main job, the checkerboard pattern at the typical corner, which prints the access time
+and the bit errors:
+
+    make checkerboard
+
+Run the tests (the project's own unit tests, then `signoff run` on each configuration in
+signoff/, the pending list and each bench's CPU time):
+
+    make test
+
+One bench at one corner while designing: `make sim BENCH=read_snm CORNER=sf`. After a change to
+spice/make_array.py, spice/make_badlane.py or benches/make_benches.py, run `make update` and
+commit the regenerated files with the script.
+
+## Layout of the project
+
+| folder | content |
+|---|---|
+| spice/ | one block a file; array.sp and badlane.sp are typed out by their scripts |
+| benches/ | ngspice testbenches, the deck writer and the waveform measurements |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| tests/ | unit tests, their inputs in tests/cases/, planted faults in tests/faults/ |
+| doc/ | yield budget, design review, design failures |
