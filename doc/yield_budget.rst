@@ -185,3 +185,66 @@ sf      36.5          31.5
 
 Sense amplifier
 ---------------
+
+A column fails when the bitline split at sense enable is smaller than the sense amplifier's
+input offset. Its share of the yield target gives 4.5 sigma of the combined spread of split and
+offset, and the design aims at 5. The bitline_split row also asks that the split less 3.4 of its
+own sigma stays above 80 mV, and the architecture sets an offset sigma of 9 mV or less as the
+sizing aim, against the row's limit of 12 mV.
+
+The amplifier is a StrongARM latch with a NAND set-reset latch behind it. Its offset comes from
+the input pair and the cross-coupled pair. Each device's threshold was moved by 10 mV with a
+source in series with its gate, and the input offset found by the sense_offset bisection moved by
+the sensitivity below (tt, nominal models). Mobility, width and length were moved by one sigma
+each in the same way, and none moved the offset by more than 0.9 mV. Most of those moves are at
+the 0.3 mV step of the bisection, so they are given only as a bound.
+
+==========================  ==========  =======  ===========  ===========  ============
+Device                      W/L (um)    root WL  threshold    sensitivity  share (mV)
+                                                 sigma (mV)
+==========================  ==========  =======  ===========  ===========  ============
+input pair, each            6/0.3       1.34 um  2.91         1.0          2.9 to 3.0
+cross-coupled NMOS, each    4/0.4       1.26 um  3.08         1.4          4.2 to 4.4
+cross-coupled PMOS, each    1.2/0.3     0.60 um  3.67         0.17         0.6 to 0.7
+output inverter PMOS, each  0.6/0.25    0.39 um  5.68         0.05         0.2 to 0.4
+Offset sigma, estimate                                                     7.6
+==========================  ==========  =======  ===========  ===========  ============
+
+The cross-coupled NMOS is the largest term even though it is not the input. Without the 26 fF
+drain capacitors its sensitivity was 2.5, and the capacitors lengthen the integration phase
+until it is 1.4. The input pair is at L = 0.3 um, so that its 2 nm length spread stays below 1%.
+A MIM capacitor was chosen over a MOS capacitor because a MOS capacitor of the same value draws
+gate current in standby.
+
+The 30-sample run of sense_offset at tt gives 10.2 mV, 34% above the estimate of 7.6 mV at the
+same corner, and the other corners give 9.5 to 11.6 mV. The spread of a sigma taken from 30
+samples is about 13%, so the gap is real and its cause is not found yet. The sampled figure is the one the row judges. A trial with an 8/0.3 um input
+pair and 6/0.4 um cross-coupled NMOS lowered the sampled sigma at tt from 10.2 to 9.6 mV, at
+the cost of 35% more load on SAE and the bitlines and 20 ps of resolve time, and it was not kept.
+The 9 mV aim is therefore missed at every corner and is listed in signoff/pending.
+
+Sense timer
+-----------
+
+The timer delays the clock by four stages, each of which pulls down through three minimum NMOS
+in series. Its delay then follows the NMOS across the corners, as the cell's read current does.
+SAE is the AND of the clock, the delayed clock and RD. The architecture asked for a nominal split
+of 120 to 150 mV at sf. That timing would put SAE within about 50 ps of the wordline's 50% point
+at ff, which is less than the spread between the timer and the row path over the corners, so
+four stages were kept (see Sense enable far too late in the design failures). Access is still
+well inside its budget.
+
+The table gives the split of the 30-sample bitline_split run and of the checkerboard, at each
+corner, from the sign-off run of this configuration. The checkerboard figure is the smallest split
+of its four reads on the rippled supply, on all 16 columns, and is nominal.
+
+SPLIT_TABLE
+
+The combined sigma is the root sum of squares of the split sigma and the offset sigma. The
+sense margin in sigma is the mean split over that combined sigma. The smallest is SMALLEST_MARGIN
+sigma at sf, against the 5 sigma aim.
+
+The checkerboard's split is 12% to 20% below the bitline_split bench at tt (211 to 229 mV
+against 261 mV nominal), although the delay from the wordline's 50% point to SAE is the same
+in both (113 to 115 ps for the first two reads). The design review asks for the two to agree
+within 10%. The cause is not found yet, and the comparison is listed in signoff/pending.

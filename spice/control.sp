@@ -8,7 +8,7 @@ XPC2 ck ckb VDD VDD sg13_lv_pmos w=3u l=0.13u      ; fans out to four gates and 
 XNC2 ck ckb VSS VSS sg13_lv_nmos w=1.2u l=0.13u
 
 * active cycle, act = RE + WE
-XPA1 act_b_p RE VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XPA1 act_b_p RE VDD VDD sg13_lv_pmos w=0.6u l=0.13u   ; settles within the input setup time
 XPA2 act_b WE act_b_p VDD sg13_lv_pmos w=0.6u l=0.13u
 XNA1 act_b RE VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XNA2 act_b WE VSS VSS sg13_lv_nmos w=0.3u l=0.13u
@@ -16,7 +16,7 @@ XPA3 act act_b VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XNA3 act act_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * read decode, RD = RE and not WE
-XPR1 we_b WE VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XPR1 we_b WE VDD VDD sg13_lv_pmos w=0.3u l=0.13u     ; one gate load
 XNR1 we_b WE VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 XPR2 rd_b RE VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XPR3 rd_b we_b VDD VDD sg13_lv_pmos w=0.6u l=0.13u
@@ -27,7 +27,7 @@ XNR4 RD rd_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * wordline enable, WLEN = ck and act
 * Three stages follow the gate so that WLEN rises well after precharge is off.
-XPW1 wlen_b ck VDD VDD sg13_lv_pmos w=1u l=0.13u
+XPW1 wlen_b ck VDD VDD sg13_lv_pmos w=1u l=0.13u     ; taper of about 3 a stage to the WLEN driver
 XPW2 wlen_b act VDD VDD sg13_lv_pmos w=1u l=0.13u
 XNW1 wlen_b ck wlen_n VSS sg13_lv_nmos w=1u l=0.13u
 XNW2 wlen_n act VSS VSS sg13_lv_nmos w=1u l=0.13u
@@ -39,7 +39,7 @@ XPW5 WLEN wlen_2 VDD VDD sg13_lv_pmos w=3u l=0.13u   ; sixteen row gates and the
 XNW5 WLEN wlen_2 VSS VSS sg13_lv_nmos w=1.2u l=0.13u
 
 * write enable, WDE = ck and WE, as deep as WLEN
-XPD1 wde_b ck VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XPD1 wde_b ck VDD VDD sg13_lv_pmos w=0.6u l=0.13u    ; same depth as WLEN, so the drivers never lead the wordline by much
 XPD2 wde_b WE VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XND1 wde_b ck wde_n VSS sg13_lv_nmos w=0.6u l=0.13u
 XND2 wde_n WE VSS VSS sg13_lv_nmos w=0.6u l=0.13u
@@ -53,7 +53,7 @@ XND5 WDE wde_2 VSS VSS sg13_lv_nmos w=1.6u l=0.13u
 * replica of the row path
 * The replica copies the WLEN path, a row gate and a wordline driver into a
 * wordline-sized load, so precharge and the latches wait for a wordline's fall at every corner.
-XPF1 rep_b ck VDD VDD sg13_lv_pmos w=1u l=0.13u
+XPF1 rep_b ck VDD VDD sg13_lv_pmos w=1u l=0.13u      ; the WLEN gate and stages, device for device
 XPF2 rep_b VDD VDD VDD sg13_lv_pmos w=1u l=0.13u
 XNF1 rep_b ck rep_n VSS sg13_lv_nmos w=1u l=0.13u
 XNF2 rep_n VDD VSS VSS sg13_lv_nmos w=1u l=0.13u
@@ -75,17 +75,17 @@ XCF2 rep_wl VSS cparasitic c=4.5f                  ; estimate, wordline wire of 
 XGL VSS rep_wl VSS VSS sg13_lv_nmos w=7.2u l=0.13u ng=36   ; pass gates of 18 cells, grounded so they never leak
 
 * delayed clock, two gates past the replica wordline
-XPF9 rep_wl_b rep_wl VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XPF9 rep_wl_b rep_wl VDD VDD sg13_lv_pmos w=0.6u l=0.13u   ; the two gate delays of margin
 XNF9 rep_wl_b rep_wl VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XPF10 ck_d rep_wl_b VDD VDD sg13_lv_pmos w=1.2u l=0.13u
 XNF10 ck_d rep_wl_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * precharge off while ck or ck_d is high
-XPP1 pch_n_p ck VDD VDD sg13_lv_pmos w=2u l=0.13u
+XPP1 pch_n_p ck VDD VDD sg13_lv_pmos w=2u l=0.13u    ; two in series, wide so precharge turns off early
 XPP2 pch_n ck_d pch_n_p VDD sg13_lv_pmos w=2u l=0.13u
 XNP1 pch_n ck VSS VSS sg13_lv_nmos w=1u l=0.13u
 XNP2 pch_n ck_d VSS VSS sg13_lv_nmos w=1u l=0.13u
-XPP3 pch_1 pch_n VDD VDD sg13_lv_pmos w=2.4u l=0.13u
+XPP3 pch_1 pch_n VDD VDD sg13_lv_pmos w=2.4u l=0.13u   ; also drives the LE stage
 XNP3 pch_1 pch_n VSS VSS sg13_lv_nmos w=1u l=0.13u
 XPP4 pch_2 pch_1 VDD VDD sg13_lv_pmos w=3u l=0.13u
 XNP4 pch_2 pch_1 VSS VSS sg13_lv_nmos w=1.2u l=0.13u
