@@ -24,7 +24,12 @@ Q_WIRE = "10f"
 STEP = "10p"
 LEAK_START_NS = 20.0
 LEAK_WINDOW_NS = 20.0
-SPLIT_EDGE_NS = 2.0
+# The split bench clocks one idle cycle before its read, so that the sense timer's stacked
+# stages start from the state of a running macro and not from the operating point: the first
+# edge after the operating point fires SAE 12 ps later at tt, which widened the window by 12%.
+SPLIT_WARM_EDGE_NS = 0.5
+SPLIT_WARM_HIGH_NS = 1.0
+SPLIT_EDGE_NS = SPLIT_WARM_EDGE_NS + SPLIT_WARM_HIGH_NS + PERIOD_NS / 2
 POWER_TAIL_NS = 1.0
 SPLIT_AFTER_NS = 2.5
 
@@ -288,6 +293,21 @@ def split_storage():
     return levels
 
 
+def split_clock_pwl():
+    fall = SPLIT_WARM_EDGE_NS + SPLIT_WARM_HIGH_NS
+    points = [(0, 0), (SPLIT_WARM_EDGE_NS, 1), (fall, 0), (SPLIT_EDGE_NS, 1)]
+    text = ["0 0"]
+    for (_, before), (time, after) in zip(points, points[1:]):
+        text += [f"{time - EDGE_NS / 2:.3f}n {{vdd*{before}}}", f"{time + EDGE_NS / 2:.3f}n {{vdd*{after}}}"]
+    return " ".join(text)
+
+
+def split_read_pwl():
+    """RE low through the idle edge, high from the middle of the clock's low half period."""
+    rise = (SPLIT_WARM_EDGE_NS + SPLIT_WARM_HIGH_NS + SPLIT_EDGE_NS) / 2
+    return f"0 0 {rise - EDGE_NS / 2:.3f}n 0 {rise + EDGE_NS / 2:.3f}n {{vdd}}"
+
+
 def bitline_split(vdd_value=1.2):
     """One read of row 0 on a reduced macro: column 0 whole, the other columns one cell each."""
     import make_badlane
@@ -301,10 +321,10 @@ def bitline_split(vdd_value=1.2):
         "Vsupply VDD 0 {vdd}",
         "Vbench vbench 0 {vdd}",
         "",
-        "* inputs: a read of row 0, one clock edge",
-        f"Vclk clk_src 0 pwl(0 0 {SPLIT_EDGE_NS - EDGE_NS / 2:.3f}n 0 {SPLIT_EDGE_NS + EDGE_NS / 2:.3f}n {{vdd}})",
+        "* inputs: an idle cycle, then a read of row 0 after the clock's low half period",
+        f"Vclk clk_src 0 pwl({split_clock_pwl()})",
         "Xbuf_clk CLK clk_src vbench 0 sg13g2_buf_8",
-        "Vre re_src 0 {vdd}",
+        f"Vre re_src 0 pwl({split_read_pwl()})",
         "Xbuf_re RE re_src vbench 0 sg13g2_buf_2",
         "Vlow low_src 0 0",
         "Xbuf_we WE low_src vbench 0 sg13g2_buf_2",

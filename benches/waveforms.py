@@ -209,10 +209,15 @@ def leakage(waves, vdd):
 def bitline_split(waves, vdd):
     time = waves["time"]
     edges = crossings(time, vector(waves, "v(clk)"), vdd / 2, rising=True)
-    if edges.size != 1:
-        raise MeasurementError(f"{edges.size} rising clock edges, the bench has one")
-    check_storage(waves, vdd, edges[0] - OPEN_BEFORE_EDGE_NS * 1e-9, plan.split_storage())
-    fire = first_crossing(time, vector(waves, "v(sae)"), vdd / 2, True, edges[0], time[-1])
+    if edges.size != 2:
+        raise MeasurementError(f"{edges.size} rising clock edges, the bench has two: "
+                               "an idle cycle and the read")
+    read = edges[1]
+    check_storage(waves, vdd, read - OPEN_BEFORE_EDGE_NS * 1e-9, plan.split_storage())
+    sae = vector(waves, "v(sae)")
+    if first_crossing(time, sae, vdd / 2, True, edges[0], read) is not None:
+        raise MeasurementError("sense enable rose in the idle cycle")
+    fire = first_crossing(time, sae, vdd / 2, True, read, time[-1])
     if fire is None:
         raise MeasurementError("sense enable never rose")
     line = value_at(time, vector(waves, "v(bl0)"), fire)

@@ -76,3 +76,19 @@ develops 150 mV within 100 ps of the wordline's 50% point at sf and 42 ps at ff.
 the corners. The chain was cut to four stages, which fires SAE 160 ps after the wordline at sf
 and 83 ps at ff, for a nominal split of 280 mV at sf and 300 to 360 mV elsewhere
 (bitline_split bench, nominal, all five corners).
+
+Split bench wider than the macro's window
+-----------------------------------------
+
+The checkerboard's split at SAE was 12% to 20% below the bitline_split bench's nominal at tt
+(211 to 229 mV against 261 mV), while the design review asks for the two to agree within 10%.
+Both benches put the wordline's 50% point at the same time after the clock when their supply
+is the same, and the bitlines fall at the same rate, so the gap lay in the sense timer: the
+bench fired SAE 12 ps later. The bench read on the first clock edge after the operating point,
+where the three-high NMOS stacks of the timer start from their DC state; in a running macro
+each read follows a falling clock edge 4 ns earlier, and the chain is 12 ps faster. The
+supply ripple was tried first and is not the cause: the bench on the rippled supply, at 16
+phases of the ripple, gave 255 to 267 mV at tt. The bench now clocks one idle cycle, 1 ns high
+and 4 ns low, before its read. Its nominal fell to 223.5 mV at tt and 195.5 mV at sf (``signoff
+sim signoff/badlane.toml bitline_split --samples 0``), within 5.1% to 6.4% of the checkerboard's
+smallest split at tt, ff, sf and fs. A read after a long idle time is the slower, safe case.

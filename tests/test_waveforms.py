@@ -261,21 +261,41 @@ class SupplyTest(unittest.TestCase):
 
 
 class SplitTest(unittest.TestCase):
-    def test_known_split(self):
-        print("bitline split: read at the sense-enable crossing")
-        time = numpy.arange(0, 4.5 * NS, STEP)
-        edge = 2 * NS
+    def waves(self, warm=True):
+        """An idle clock edge at 0.5 ns, the read's edge at 5.5 ns, SAE 1 ns after it."""
+        time = numpy.arange(0, 8 * NS, STEP)
+        edge = 5.5 * NS
+        clock = ramp(time, edge, None, 0, VDD)
+        if warm:
+            clock = clock + ramp(time, 0.5 * NS, 1.5 * NS, 0, VDD)
         waves = {"time": time,
-                 "v(clk)": ramp(time, edge, None, 0, VDD),
+                 "v(clk)": clock,
                  "v(sae)": ramp(time, edge + 1.0 * NS, None, 0, VDD),
                  "v(blb0)": numpy.full(time.shape, VDD),
                  "v(bl0)": VDD - numpy.clip((time - edge - 0.5 * NS) / NS, 0, None) * 0.2}
         waves.update(storage(time, plan.split_storage()))
+        return waves
+
+    def test_known_split(self):
+        print("bitline split: read at the sense-enable crossing after the second edge")
+        waves = self.waves()
         figures = waveforms.bitline_split(waves, VDD)
         self.assertAlmostEqual(figures["split_mv"], 100, delta=1)
         waves["v(bl0)"], waves["v(blb0)"] = waves["v(blb0)"], waves["v(bl0)"]
         self.assertAlmostEqual(waveforms.bitline_split(waves, VDD)["split_mv"], -100, delta=1)
         waves["v(xr0c0.q)"] = VDD - waves["v(xr0c0.q)"]
+        with self.assertRaises(waveforms.MeasurementError):
+            waveforms.bitline_split(waves, VDD)
+
+    def test_one_edge_fails(self):
+        print("bitline split: a run without its idle cycle fails")
+        with self.assertRaises(waveforms.MeasurementError):
+            waveforms.bitline_split(self.waves(warm=False), VDD)
+
+    def test_sense_in_idle_cycle_fails(self):
+        print("bitline split: sense enable in the idle cycle fails")
+        waves = self.waves()
+        waves["v(sae)"] = waves["v(sae)"] + ramp(waves["time"], 1.0 * NS, 1.5 * NS, 0, VDD)
         with self.assertRaises(waveforms.MeasurementError):
             waveforms.bitline_split(waves, VDD)
 
