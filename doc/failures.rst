@@ -92,3 +92,15 @@ phases of the ripple, gave 255 to 267 mV at tt. The bench now clocks one idle cy
 and 4 ns low, before its read. Its nominal fell to 223.5 mV at tt and 195.5 mV at sf (``signoff
 sim signoff/badlane.toml bitline_split --samples 0``), within 5.1% to 6.4% of the checkerboard's
 smallest split at tt, ff, sf and fs. A read after a long idle time is the slower, safe case.
+
+Checkerboard stalled at ss
+--------------------------
+
+At ss, 1.08 V and 0 C the checkerboard had run for over 50 CPU-minutes without ending, and would
+have met its 60-minute limit. The transient itself was not slow. Its operating point, with all
+340 storage nodes held by .ic, failed the direct Newton solve and then crawled through dynamic
+gmin stepping from that failed point: a 20 ps transient alone took more than 4 minutes. With
+``noopiter`` the solve goes to gmin stepping at once and converges in about a minute, and the
+whole 68 ns run at ss takes 8.6 minutes, as at tt. The figures at tt did not move (1.281 ns,
+211.1 mV, 243 ps, schematic, checkerboard deck run by hand at tt). The whole-macro decks now
+carry the option.
