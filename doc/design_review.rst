@@ -61,8 +61,11 @@ The table keeps each case, its fix and the test or run that covers it.
      - major
      - The bitline_split bench reads column 0 through the real latches, control, timer,
        decoder and a wordline driver loaded by a full row, with SAE on all 16 sense
-       amplifiers.
-     - bitline_split row; the checkerboard prints the split at SAE for comparison.
+       amplifiers, after one idle clock cycle so that the timer starts as in a running
+       macro.
+     - bitline_split row. The checkerboard prints its smallest split at SAE, and the
+       yield budget compares it with the bench's nominal at each corner; the comparison is
+       made from named runs and is not yet a gate of the sign-off run.
    * - 6
      - The mismatch allowance was too thin and its sigma too small. A 2.5 sigma guard
        fails a 30-sample minimum one run in six, the sigma used the threshold term alone,

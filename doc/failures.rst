@@ -104,3 +104,19 @@ gmin stepping from that failed point: a 20 ps transient alone took more than 4 m
 whole 68 ns run at ss takes 8.6 minutes, as at tt. The figures at tt did not move (1.281 ns,
 211.1 mV, 243 ps, schematic, checkerboard deck run by hand at tt). The whole-macro decks now
 carry the option.
+
+The bitline_split bench lost 6 of its 30 samples at ss in the same way. Dynamic gmin stepping,
+true gmin stepping and source stepping all failed, and the run ended with no figure. With
+``noopiter`` all six converge, and samples that converged before give the same split to the
+printed digit (ss samples 1 and 2, tt sample 1).
+
+Sense offset above its sizing aim
+---------------------------------
+
+The sense amplifier was sized for an offset sigma of 7.6 mV at tt from the sensitivity of each
+device (see the yield budget), under the 9 mV aim and the 12 mV limit. The 30-sample runs gave
+9.5 to 11.6 mV over the five corners, which meets the limit and misses the aim everywhere. The
+cross-coupled NMOS is the largest term. Without the drain capacitors its sensitivity was 2.5
+against 1.4 with them, and a trial with an 8/0.3 um input pair and 6/0.4 um cross-coupled NMOS
+gave 9.6 mV at tt for 35% more load on SAE and the bitlines. Neither was kept. Why the sampled
+sigma lies 34% above the estimate at tt is not found yet, and the aim stays on the pending list.
