@@ -93,17 +93,20 @@ and 4 ns low, before its read. Its nominal fell to 223.5 mV at tt and 195.5 mV a
 sim signoff/badlane.toml bitline_split --samples 0``), within 5.1% to 6.4% of the checkerboard's
 smallest split at tt, ff, sf and fs. A read after a long idle time is the slower, safe case.
 
-Checkerboard stalled at ss
---------------------------
+Checkerboard stalled at ss and fs
+---------------------------------
 
-At ss, 1.08 V and 0 C the checkerboard had run for over 50 CPU-minutes without ending, and would
-have met its 60-minute limit. The transient itself was not slow. Its operating point, with all
-340 storage nodes held by .ic, failed the direct Newton solve and then crawled through dynamic
-gmin stepping from that failed point: a 20 ps transient alone took more than 4 minutes. With
-``noopiter`` the solve goes to gmin stepping at once and converges in about a minute, and the
-whole 68 ns run at ss takes 8.6 minutes, as at tt. The figures at tt did not move (1.281 ns,
-211.1 mV, 243 ps, schematic, checkerboard deck run by hand at tt). The whole-macro decks now
-carry the option.
+At ss, 1.08 V and 0 C the checkerboard had run for over 50 CPU-minutes without ending, and at fs
+it met its 60-minute limit in a sign-off run. The transient was not the slow part. Its operating
+point, with both storage nodes of every cell and output latch held by .ic (340 lines), failed the
+direct Newton solve at ss and then crawled through dynamic gmin stepping, and at fs it took
+several minutes even when the direct solve worked. A 20 ps transient at ss took 16 s with no
+.ic, 88 s with the array's alone and more than 4 minutes with all of them. Two changes fixed it.
+The array script now holds q alone with .ic and gives qb as a .nodeset, so that the cell drives
+qb itself, and the decks skip the direct solve (``noopiter``). The operating point then takes
+about 45 s at ss, fs and tt, and the whole checkerboard about 8 minutes at each corner. The
+figures did not move (ss 2.061 ns, 185.4 mV, 380 ps; fs 1.650 ns, 224.9 mV, 306 ps; schematic,
+``signoff sim signoff/badlane.toml checkerboard`` at each corner).
 
 The bitline_split bench lost 6 of its 30 samples at ss in the same way. Dynamic gmin stepping,
 true gmin stepping and source stepping all failed, and the run ended with no figure. With

@@ -103,10 +103,13 @@ def ic_lines(prefix, words, vdd=1.2):
     lines = []
 
     # set real cells from the pattern
+    # Hold q alone and only hint qb, which the cell then drives itself. With both nodes of all
+    # 256 cells held, the operating point took over 50 minutes at ss and 0 C.
     for name, row, column in real_cells():
         one = (words[row] >> column) & 1
         q, qb = (high, "0") if one else ("0", high)
-        lines.append(f".ic v({prefix}.{name}.q)={q} v({prefix}.{name}.qb)={qb}")
+        lines.append(f".ic v({prefix}.{name}.q)={q}")
+        lines.append(f".nodeset v({prefix}.{name}.qb)={qb}")
 
     # hold ring cells at zero
     for name, _ in ring_cells():

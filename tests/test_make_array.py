@@ -110,6 +110,9 @@ class InitialConditions(unittest.TestCase):
         self.assertEqual(values["xmacro.xarray.xr15c14.qb"], 1.08)
         self.assertEqual(values["xmacro.xarray.xr7c3.q"], 0.0)
         self.assertEqual(values["xmacro.xarray.xr7c3.qb"], 1.08)
+        held = ic_values(line for line in make_array.ic_lines("xmacro.xarray", words, 1.08)
+                         if line.startswith(".ic "))
+        self.assertEqual(len([node for node in held if node.endswith(".q")]), 324)
         ring = [value for node, value in values.items() if ".xring_" in node]
         self.assertEqual(len(ring), 2 * 68)
         self.assertTrue(all(value == 0 for value in ring))
@@ -117,13 +120,17 @@ class InitialConditions(unittest.TestCase):
     def test_line_form(self):
         say("checking the form of one .ic line")
         lines = make_array.ic_lines("xarray", [1] + [0] * 15, 1.2)
-        self.assertEqual(lines[0], ".ic v(xarray.xr0c0.q)=1.2 v(xarray.xr0c0.qb)=0")
+        self.assertEqual(lines[0], ".ic v(xarray.xr0c0.q)=1.2")
+        self.assertEqual(lines[1], ".nodeset v(xarray.xr0c0.qb)=0")
+        self.assertEqual(lines[-1], ".ic v(xarray.xring_r17.q)=0 v(xarray.xring_r17.qb)=0")
 
     def test_parameter_supply(self):
         say("checking that a bench parameter stands as the supply")
         lines = make_array.ic_lines("xarray", [2] + [0] * 15, "{vdd}")
-        self.assertEqual(lines[0], ".ic v(xarray.xr0c0.q)=0 v(xarray.xr0c0.qb)={vdd}")
-        self.assertEqual(lines[1], ".ic v(xarray.xr0c1.q)={vdd} v(xarray.xr0c1.qb)=0")
+        self.assertEqual(lines[0], ".ic v(xarray.xr0c0.q)=0")
+        self.assertEqual(lines[1], ".nodeset v(xarray.xr0c0.qb)={vdd}")
+        self.assertEqual(lines[2], ".ic v(xarray.xr0c1.q)={vdd}")
+        self.assertEqual(lines[3], ".nodeset v(xarray.xr0c1.qb)=0")
 
     def test_bad_patterns(self):
         say("checking that bad patterns are refused")

@@ -18,6 +18,24 @@ Pelgrom's law turns device area into a mismatch allowance for each cell and each
 A read is launched by the rising clock edge. The word appears on Q about 1.2 ns later and is held
 by the sense amplifiers' set-reset latches until the next read. Write and idle cycles never move Q.
 
+## Results
+
+Every figure below is schematic: transistor netlists with estimated wire loads, as no layout is
+drawn yet. The figures come from `signoff run signoff/badlane.toml` (report in
+build/signoff/badlane/report.json, corner tables in build/signoff/badlane/spec/), run on this
+configuration. Mismatch rows take 30 fixed-seed samples at each corner. The specification asks for
+the access time and the checkerboard on the extracted array, so those rows are met only on the
+schematic so far, and the layout stands in signoff/pending.
+
+| figure | limit | tt | worst | bench |
+|---|---|---|---|---|
+RESULT_ROWS
+
+The corners are tt (1.2 V, 27 C), ss (1.08 V, 0 C), ff (1.32 V, 85 C), sf and fs (1.08 V, 85 C).
+The yield budget (doc/yield_budget.rst) compares the bitline split with the sense offset at each
+corner. Still open are the layout and extraction, the timed model, the self-test controller and
+its flow, and the aims listed in signoff/pending.
+
 ## Pins
 
 | pin | direction | function |
@@ -34,22 +52,6 @@ Every input must be stable from 0.5 ns before to 0.5 ns after the rising clock e
 hold at the pin). The input latches are transparent while the clock is low and close shortly
 after the rising edge, so a controller must not change an input within the hold time. With
 neither RE nor WE, the cycle is idle: no wordline rises and no sense happens.
-
-## Results
-
-All figures below are schematic (transistor netlists with estimated wire loads, no drawn
-layout yet). They come from the sign-off benches named in the last column, run by
-`signoff run signoff/badlane.toml` (report in build/signoff/badlane/report.json) unless a
-figure names another run. The specification's rows on the access time and the checkerboard
-call for the extracted array, which is not drawn yet, so these rows stand open in
-signoff/pending.
-
-| figure | limit | tt | worst corner | run |
-|---|---|---|---|---|
-| read access, CLK to last Q (ns) | ≤ 4.5 | see table | | checkerboard, schematic |
-
-The table is filled in from the sign-off report of the current configuration; see
-doc/datasheet.rst for every corner.
 
 ## Use
 
