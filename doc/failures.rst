@@ -90,8 +90,8 @@ each read follows a falling clock edge 4 ns earlier, and the chain is 12 ps fast
 supply ripple was tried first and is not the cause: the bench on the rippled supply, at 16
 phases of the ripple, gave 255 to 267 mV at tt. The bench now clocks one idle cycle, 1 ns high
 and 4 ns low, before its read. Its nominal fell to 223.5 mV at tt and 195.5 mV at sf (``signoff
-sim signoff/badlane.toml bitline_split --samples 0``), within 5.1% to 6.4% of the checkerboard's
-smallest split at tt, ff, sf and fs. A read after a long idle time is the slower, safe case.
+sim signoff/badlane.toml bitline_split --samples 0``), within 5.2% to 6.2% of the checkerboard's
+smallest split at all five corners. A read after a long idle time is the slower, safe case.
 
 Checkerboard stalled at ss and fs
 ---------------------------------

@@ -240,16 +240,22 @@ The checkerboard figure is the smallest split of its four reads on the rippled s
 columns, and the 30-sample figures come from the same sign-off run
 (``signoff run signoff/badlane.toml``).
 
-======  ===========  ============  =====  ===========  =========  =========  ============  ========
-Corner  Bench        Checkerboard  Apart  30 samples   30 samples 30 samples Offset sigma  Margin
-        nominal (mV) smallest (mV)        mean (mV)    sigma (mV) min (mV)   (mV)          (sigma)
-======  ===========  ============  =====  ===========  =========  =========  ============  ========
-SPLIT_ROWS
-======  ===========  ============  =====  ===========  =========  =========  ============  ========
+======  =============  ============  =====  =====  =====  =====  ============  ======
+Corner  Bench nominal  Checkerboard  Apart  Mean   Sigma  Min    Offset sigma  Margin
+======  =============  ============  =====  =====  =====  =====  ============  ======
+tt      223.5          211.1         5.5%   228.7  29.2   168.5  10.16         7.4
+ss      197.0          185.4         5.9%   204.4  34.4   140.3  9.45          5.7
+ff      270.8          255.7         5.6%   273.6  27.1   216.8  11.62         9.3
+sf      195.5          183.4         6.2%   200.7  28.4   144.6  9.75          6.7
+fs      237.2          224.9         5.2%   242.4  30.9   177.8  10.53         7.4
+======  =============  ============  =====  =====  =====  =====  ============  ======
 
-The margin is the mean split over the root sum of squares of the split sigma and the offset
-sigma. The smallest is SMALLEST_MARGIN sigma at ss, against the 5 sigma aim, and the split less
-3.4 of its sigma is SMALLEST_GUARD mV at ss, against 80 mV. The checkerboard's split lies 5% to 7%
-below the bench's nominal at every corner, inside the 10% that the design review asks for. The
-rest of the gap is the supply ripple, which the bench leaves out and which shortens the window
-when the supply is high.
+All figures are in mV but the margin. The checkerboard column is its smallest split, and mean,
+sigma and min are those of the 30 samples. The margin, in sigma, is the mean split over the root
+sum of squares of the split sigma and the offset sigma. The smallest is 5.7 sigma at ss, against
+the 5 sigma aim, and there the split less 3.4 of its sigma is 87.5 mV, against 80 mV. The
+checkerboard's split lies 5.2% to 6.2% below the bench's nominal at every corner, inside the 10%
+that the design review asks for. Most of that gap is the supply ripple, which the bench leaves out.
+With the supply 50 mV high the timer fires sooner after the wordline than the bitlines speed up,
+and at tt the checkerboard's window from the wordline's 50% point to SAE is 89 ps on its
+high-supply reads against 102 ps in the bench.

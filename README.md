@@ -15,8 +15,9 @@ Pelgrom's law turns device area into a mismatch allowance for each cell and each
                    └─ sense_timer ─ SAE ─► sense_amp ×16 ─┴─► Q[15:0]
 ```
 
-A read is launched by the rising clock edge. The word appears on Q about 1.2 ns later and is held
-by the sense amplifiers' set-reset latches until the next read. Write and idle cycles never move Q.
+A read is launched by the rising clock edge. The word appears on Q about 1.3 ns later at tt and is
+held by the sense amplifiers' set-reset latches until the next read. Write and idle cycles never
+move Q.
 
 ## Results
 
@@ -29,7 +30,17 @@ schematic so far, and the layout stands in signoff/pending.
 
 | figure | limit | tt | worst | bench |
 |---|---|---|---|---|
-RESULT_ROWS
+| read access, clock edge to last Q (ns) | at most 4.5 | 1.28 | 2.06 at ss | checkerboard |
+| bit errors, checkerboard on the rippled supply | 0 | 0 | 0 at every corner | checkerboard |
+| bitline split at SAE, smallest of the pattern (mV) | none | 211 | 183 at sf | checkerboard |
+| wordline below 10% before precharge turns on (ps) | at least 0 | 243 | 172 at ff | checkerboard |
+| supply power, 125 MHz, reads and writes alternating (mW) | at most 0.8 | 0.309 | tt only | power |
+| standby leakage at ff, 1.32 V, 85 C (nA a bit) | at most 4 | ff only | 3.59 at ff | leakage |
+| read static noise margin, least of 30 samples (mV) | at least 90 | 194 | 138 at ff | read_snm |
+| write margin, nominal (mV) | at least 150 | 440 | 316 at ss | write_margin |
+| write margin, least of 30 samples (mV) | at least 150 | 393 | 267 at ss | write_margin |
+| bitline split at SAE, least of 30 samples (mV) | at least 80 | 169 | 140 at ss | bitline_split |
+| sense offset sigma, 30 samples (mV) | at most 12 | 10.2 | 11.6 at ff | sense_offset |
 
 The corners are tt (1.2 V, 27 C), ss (1.08 V, 0 C), ff (1.32 V, 85 C), sf and fs (1.08 V, 85 C).
 The yield budget (doc/yield_budget.rst) compares the bitline split with the sense offset at each
