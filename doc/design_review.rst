@@ -34,7 +34,8 @@ The table keeps each case, its fix and the test or run that covers it.
      - critical
      - The ring is tied off. The array script sets every storage node, q of each cell by
        .ic and qb by .nodeset (holding both made the operating point take minutes), and
-       the benches set the output latches in the same way. Every bench fails when a storage node it
+       the whole-macro decks set the output latches in the same way. The bitline_split
+       bench holds both nodes of its 16 cells and latches by .ic. Every bench fails when a storage node it
        relies on lies between 10% and 90% of the supply as its window opens.
      - The storage check in benches/waveforms.py, butterfly.py and the margin and
        offset decks; tests/test_waveforms.py plants a cell at mid-supply.

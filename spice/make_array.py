@@ -104,7 +104,7 @@ def ic_lines(prefix, words, vdd=1.2):
 
     # set real cells from the pattern
     # Hold q alone and only hint qb, which the cell then drives itself. With both nodes of all
-    # 256 cells held, the operating point took over 50 minutes at ss and 0 C.
+    # 256 cells held, the operating point took minutes at ss and fs.
     for name, row, column in real_cells():
         one = (words[row] >> column) & 1
         q, qb = (high, "0") if one else ("0", high)
