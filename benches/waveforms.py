@@ -109,17 +109,19 @@ def check_storage(waves, vdd, when, expected):
     return len(expected)
 
 
-def checkerboard(waves, vdd, pattern):
+def checkerboard(waves, vdd, pattern, storage=None):
     time = waves["time"]
     period = plan.PERIOD_NS * 1e-9
     edges = clock_edges(waves, vdd, len(pattern))
-    check_storage(waves, vdd, edges[0] - OPEN_BEFORE_EDGE_NS * 1e-9, plan.expected_storage())
+    check_storage(waves, vdd, edges[0] - OPEN_BEFORE_EDGE_NS * 1e-9,
+                  storage or plan.expected_storage())
     sae = vector(waves, "v(xmacro.sae)")
     precharge = vector(waves, "v(xmacro.pch_b)")
 
     access = []
     splits = []
     gaps = []
+    delays = []
     errors = 0
     for cycle, ((operation, row, word), edge) in enumerate(zip(pattern, edges)):
         end = edge + period - SAMPLE_BEFORE_EDGE_NS * 1e-9
@@ -153,6 +155,7 @@ def checkerboard(waves, vdd, pattern):
         rise = first_crossing(time, wordline, vdd / 2, True, edge, end)
         if rise is None:
             raise MeasurementError(f"wordline {row} never rose in cycle {cycle}")
+        delays.append(rise - edge)
         low = first_crossing(time, wordline, 0.1 * vdd, False, rise, end)
         on = first_crossing(time, precharge, vdd / 2, False, edge, end)
         if low is None or on is None:
@@ -166,6 +169,7 @@ def checkerboard(waves, vdd, pattern):
         "bit_errors": errors,
         "split_mv": min(splits) * 1e3,
         "wl_off_to_precharge_ps": min(gaps) * 1e12,
+        "wl_delay_ps": max(delays) * 1e12,
     }
 
 
@@ -228,6 +232,11 @@ def bitline_split(waves, vdd):
 def figures(bench, folder, vdd):
     if bench == "checkerboard":
         return checkerboard(read_waves(folder, "pattern"), vdd, plan.CHECKERBOARD)
+    if bench == "write_read":
+        return checkerboard(read_waves(folder, "pattern"), vdd, plan.WRITE_READ)
+    if bench == "extended":
+        return checkerboard(read_waves(folder, "pattern"), vdd, plan.EXTENDED,
+                            plan.expected_storage(range(plan.WORDS)))
     if bench == "power":
         return power(read_waves(folder, "pattern"), vdd, plan.POWER)
     if bench == "leakage":

@@ -90,7 +90,12 @@ def check_prefix(prefix):
     return prefix
 
 
-def ic_lines(prefix, words, vdd=1.2):
+def storage_node(prefix, cell, node, flat=False):
+    """Path of a cell's storage node; the extracted array is flat, so x1/n becomes x1_n."""
+    return f"{prefix}.{cell}{'_' if flat else '.'}{node}"
+
+
+def ic_lines(prefix, words, vdd=1.2, flat=False):
     prefix = check_prefix(prefix)
     words = check_words(words)
     # take a bench parameter such as {vdd} as it is, so the .ic follows the corner
@@ -108,12 +113,13 @@ def ic_lines(prefix, words, vdd=1.2):
     for name, row, column in real_cells():
         one = (words[row] >> column) & 1
         q, qb = (high, "0") if one else ("0", high)
-        lines.append(f".ic v({prefix}.{name}.q)={q}")
-        lines.append(f".nodeset v({prefix}.{name}.qb)={qb}")
+        lines.append(f".ic v({storage_node(prefix, name, 'q', flat)})={q}")
+        lines.append(f".nodeset v({storage_node(prefix, name, 'qb', flat)})={qb}")
 
     # hold ring cells at zero
     for name, _ in ring_cells():
-        lines.append(f".ic v({prefix}.{name}.q)=0 v({prefix}.{name}.qb)=0")
+        lines.append(f".ic v({storage_node(prefix, name, 'q', flat)})=0 "
+                     f"v({storage_node(prefix, name, 'qb', flat)})=0")
     return lines
 
 
@@ -135,6 +141,7 @@ def main(argv=None):
     initial.add_argument("--words", type=parse_word, nargs="+", required=True,
                          help=f"{ROWS} words, row 0 first, bit c on column c")
     initial.add_argument("--output", help="file to write, standard output if left out")
+    initial.add_argument("--flat", action="store_true", help="name the nodes of the extracted array")
     args = parser.parse_args(argv)
 
     # write the netlist
@@ -149,7 +156,7 @@ def main(argv=None):
 
     # write the .ic lines
     try:
-        text = "\n".join(ic_lines(args.prefix, args.words, args.vdd)) + "\n"
+        text = "\n".join(ic_lines(args.prefix, args.words, args.vdd, args.flat)) + "\n"
     except ValueError as error:
         print(f"make_array: {error}", file=sys.stderr)
         return 2

@@ -20,11 +20,40 @@ class Pattern(unittest.TestCase):
                 self.assertEqual(state ^ word, 0xFFFF)
                 state = word
                 reads += 1
-        self.assertEqual(reads, 4)
+        self.assertEqual(reads, 6)
+
+    def test_rows_read_twice(self):
+        print("pattern: rows 0 and 15 are each read twice after their last write")
+        for row in (0, 15):
+            cycles = [operation for operation, target, _ in make_benches.CHECKERBOARD if target == row]
+            last_write = max(index for index, operation in enumerate(cycles) if operation != "read")
+            self.assertGreaterEqual(cycles[last_write + 1:].count("read"), 2)
+
+    def test_extended_pattern(self):
+        print("pattern: the extended run writes and reads both words on all 16 rows")
+        state = make_benches.START_Q
+        seen = {}
+        for operation, row, word in make_benches.EXTENDED:
+            if operation == "read":
+                self.assertEqual(state ^ word, 0xFFFF)
+                state = word
+                seen.setdefault(row, set()).add(word)
+        self.assertEqual(sorted(seen), list(range(16)))
+        self.assertTrue(all(len(words) == 2 and sum(words) == 0xFFFF for words in seen.values()))
+
+    def test_write_read_deck(self):
+        print("pattern: the short deck writes a row and reads back the same word")
+        (first, row, word), (second, read_row, read_word) = make_benches.WRITE_READ
+        self.assertEqual((first, second), ("write", "read"))
+        self.assertEqual((row, word), (read_row, read_word))
+        self.assertEqual(make_benches.START_WORDS[row] ^ word, 0xFFFF)
+        self.assertEqual(make_benches.START_Q ^ word, 0xFFFF)
+        self.assertIn("td={ripple_delay}", make_benches.write_read())
 
     def test_reads_return_what_was_written(self):
         print("pattern: each read expects the last word written to its row")
-        for pattern in (make_benches.CHECKERBOARD, make_benches.POWER):
+        for pattern in (make_benches.CHECKERBOARD, make_benches.POWER, make_benches.WRITE_READ,
+                        make_benches.EXTENDED):
             memory = dict(enumerate(make_benches.START_WORDS))
             for operation, row, word in pattern:
                 if operation == "read":
@@ -33,18 +62,19 @@ class Pattern(unittest.TestCase):
                     memory[row] = word
 
     def test_ripple_covers_its_period(self):
-        print("pattern: the four reads meet the ripple at four phases a nanosecond apart")
+        print("pattern: the reads meet the ripple at four phases a nanosecond apart")
         reads = [make_benches.edge_ns(cycle) for cycle, (operation, _, _)
                  in enumerate(make_benches.CHECKERBOARD) if operation == "read"]
         shifts = [edge - make_benches.PERIOD_NS / 2 for edge in reads]
-        fields = make_benches.ripple_pwl(shifts, make_benches.edge_ns(8)).split()
+        stop = make_benches.edge_ns(len(make_benches.CHECKERBOARD))
+        fields = make_benches.ripple_pwl(shifts, stop).split()
         pairs = [(float(fields[i].rstrip("n")), fields[i + 1]) for i in range(0, len(fields), 2)]
         falls = [(first[0] + second[0]) / 2 for first, second in zip(pairs, pairs[1:])
                  if first[1].startswith("{vdd+") and second[1].startswith("{vdd-")]
         phases = sorted(round(edge - max(fall for fall in falls if fall <= edge + 1e-6), 3)
                         for edge in reads)
         self.assertEqual(len(set(phase % make_benches.RIPPLE_PERIOD_NS for phase in phases)), 4)
-        gaps = sorted(phase % make_benches.RIPPLE_PERIOD_NS for phase in phases)
+        gaps = sorted(set(phase % make_benches.RIPPLE_PERIOD_NS for phase in phases))
         self.assertEqual([round(b - a, 3) for a, b in zip(gaps, gaps[1:])], [1.0, 1.0, 1.0])
 
 

@@ -124,6 +124,14 @@ class InitialConditions(unittest.TestCase):
         self.assertEqual(lines[1], ".nodeset v(xarray.xr0c0.qb)=0")
         self.assertEqual(lines[-1], ".ic v(xarray.xring_r17.q)=0 v(xarray.xring_r17.qb)=0")
 
+    def test_flat_names(self):
+        say("checking the node names of the extracted, flat array")
+        lines = make_array.ic_lines("xmacro.xarray", [1] + [0] * 15, 1.2, flat=True)
+        self.assertEqual(lines[0], ".ic v(xmacro.xarray.xr0c0_q)=1.2")
+        self.assertEqual(lines[1], ".nodeset v(xmacro.xarray.xr0c0_qb)=0")
+        self.assertEqual(lines[-1], ".ic v(xmacro.xarray.xring_r17_q)=0 v(xmacro.xarray.xring_r17_qb)=0")
+        self.assertFalse(any(".q)" in line or ".qb)" in line for line in lines))
+
     def test_parameter_supply(self):
         say("checking that a bench parameter stands as the supply")
         lines = make_array.ic_lines("xarray", [2] + [0] * 15, "{vdd}")

@@ -109,6 +109,19 @@ class CheckerboardTest(unittest.TestCase):
         self.assertAlmostEqual(figures["split_mv"], 60, delta=6)
         self.assertAlmostEqual(figures["wl_off_to_precharge_ps"], 260, delta=5)
 
+    def test_wordline_delay(self):
+        print("checkerboard: the slowest wordline sets the delay, whichever row it is")
+        self.assertAlmostEqual(waveforms.checkerboard(Pattern().waves, VDD, plan.CHECKERBOARD)
+                               ["wl_delay_ps"], 400, delta=5)
+        half = plan.PERIOD_NS / 2 * NS
+        for slow, fast in ((0, 15), (15, 0)):
+            pattern = Pattern()
+            pattern.waves[f"v(xmacro.wl{slow})"] = sum(
+                ramp(pattern.time, edge + 0.9 * NS, edge + half + 0.3 * NS, 0, VDD)
+                for edge, cycle in zip(pattern.edges, plan.CHECKERBOARD) if cycle[1] == slow)
+            figures = waveforms.checkerboard(pattern.waves, VDD, plan.CHECKERBOARD)
+            self.assertAlmostEqual(figures["wl_delay_ps"], 900, delta=5)
+
     def test_slowest_bit_is_taken(self):
         print("checkerboard: the slowest bit sets the access, whichever bit it is")
         for bit in (0, 15):
@@ -120,7 +133,9 @@ class CheckerboardTest(unittest.TestCase):
         print("checkerboard: an output that never reaches its value is an error")
         pattern = Pattern(slow_bit=3, slow_ns=7.9)
         figures = waveforms.checkerboard(pattern.waves, VDD, plan.CHECKERBOARD)
-        self.assertEqual(figures["bit_errors"], 4)
+        reads = sum(1 for operation, _, _ in plan.CHECKERBOARD if operation == "read")
+        self.assertEqual(reads, 6)
+        self.assertEqual(figures["bit_errors"], reads)
 
     def test_output_moving_in_write(self):
         print("checkerboard: an output that moves in a write cycle is an error")
