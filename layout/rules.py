@@ -114,14 +114,13 @@ def load(path, top=None):
     return layout, cell
 
 
-def region(layout, cell, name):
-    layer, datatype = LAYERS[name]
-    index = layout.find_layer(layer, datatype)
-    if index is None:
-        return db.Region()
-    shapes = db.Region(cell.begin_shapes_rec(index))
-    shapes.merge()
-    return shapes
+def read_layers(layout, cell):
+    layers = {}
+    for name, (number, datatype) in LAYERS.items():
+        index = layout.find_layer(number, datatype)
+        layers[name] = db.Region() if index is None else db.Region(cell.begin_shapes_rec(index))
+        layers[name].merge()
+    return layers
 
 
 def dbu_count(value_um, dbu):
@@ -163,16 +162,14 @@ def farthest_from(targets, ties):
     return high, db.Point(*centres[0])
 
 
-def measure_ties(layout, cell):
-    dbu = layout.dbu
-    activ = region(layout, cell, "Activ")
-    psd = region(layout, cell, "pSD")
-    nwell = region(layout, cell, "NWell")
+def measure_ties(layers, extent, dbu):
+    activ = layers["Activ"]
+    psd = layers["pSD"]
 
     # Derive the implant and well layers as the rule manual defines them
-    nplus = (activ - (psd + region(layout, cell, "nSD.block"))) + (activ & region(layout, cell, "nSD"))
-    universe = db.Region(cell.bbox().enlarged(1000, 1000))
-    pwell = (universe - (nwell + region(layout, cell, "PWell.block"))) + region(layout, cell, "PWell")
+    nplus = (activ - (psd + layers["nSD.block"])) + (activ & layers["nSD"])
+    universe = db.Region(extent.enlarged(1000, 1000))
+    pwell = (universe - (layers["NWell"] + layers["PWell.block"])) + layers["PWell"]
     nplus = nplus & pwell
     ties = (activ & psd).inside(pwell)
     log(f"  LU.b: {nplus.count()} N+Activ areas in PWell, {ties.count()} substrate ties")
@@ -189,7 +186,7 @@ def measure_ties(layout, cell):
     passed = worst <= TIE_LIMIT_UM
     text = (f"N+Activ to substrate tie, farthest {worst:.3f} um at {place_text(place)}, "
             f"limit {TIE_LIMIT_UM:.2f} um")
-    untied = ties.not_interacting(region(layout, cell, "Cont")).count()
+    untied = ties.not_interacting(layers["Cont"]).count()
     if untied:
         text += f", {untied} ties without Cont"
     return Result("LU.b", "Activ", passed, text, worst, place, 0 if passed else 1)
@@ -198,7 +195,10 @@ def measure_ties(layout, cell):
 # Wide-metal spacing
 
 def clear_run(pair, metal):
-    """Longest stretch along the pair's first edge over which no metal stands between the two edges."""
+    """Longest stretch along the pair's first edge over which no metal stands between the two edges.
+
+    metal is a Shapes container, which answers area queries from its box tree.
+    """
     first, second = pair.first, pair.second
     length = first.length()
     ux = (first.p2.x - first.p1.x) / length
@@ -211,8 +211,9 @@ def clear_run(pair, metal):
     end = min(max(along(first.p1), along(first.p2)), max(along(second.p1), along(second.p2)))
 
     gap = db.Region(pair.polygon(0))
+    nearby = db.Region([shape.polygon for shape in metal.each_overlapping(gap.bbox())])
     shadows = []
-    for polygon in (gap & metal).each():
+    for polygon in (gap & nearby).each():
         if polygon.area() == 0:
             continue
         positions = [along(point) for point in polygon.each_point_hull()]
@@ -226,10 +227,9 @@ def clear_run(pair, metal):
     return max(longest, end - cursor)
 
 
-def measure_wide(layout, cell, rule):
-    dbu = layout.dbu
-    label = (f"{rule.layer} space beside width > {rule.width:g} um over run > {rule.run:g} um")
-    metal = region(layout, cell, rule.layer)
+def measure_wide(layers, rule, dbu):
+    label = f"{rule.layer} space beside width > {rule.width:g} um over run > {rule.run:g} um"
+    metal = layers[rule.layer]
     if metal.is_empty():
         return Result(rule.name, rule.layer, True, f"no {rule.layer} drawn, nothing measured")
 
@@ -245,7 +245,7 @@ def measure_wide(layout, cell, rule):
     wide_edges = metal.edges() & wide.edges()
     metal_edges = metal.edges()
     if rule.excluded:
-        excluded = region(layout, cell, rule.excluded)
+        excluded = layers[rule.excluded]
         wide_edges = wide_edges.outside_part(excluded)
         metal_edges = metal_edges.outside_part(excluded)
     if wide_edges.is_empty():
@@ -253,10 +253,13 @@ def measure_wide(layout, cell, rule):
                       "nothing measured")
 
     # Find facing edges within twice the limit, then drop runs that other metal shields
-    pairs = wide_edges.separation_check(metal_edges, window, False, db.Metrics.Projection, None, run + 1, None)
+    pairs = wide_edges.separation_check(metal_edges, window, False, db.Metrics.Projection, None, run + 1,
+                                        None)
+    shapes = db.Shapes()
+    shapes.insert(metal)
     found = {}
     for pair in pairs.each():
-        if clear_run(pair, metal) <= run:
+        if clear_run(pair, shapes) <= run:
             continue
         key = tuple(sorted(tuple(sorted(((edge.p1.x, edge.p1.y), (edge.p2.x, edge.p2.y))))
                            for edge in (pair.first, pair.second)))
@@ -283,14 +286,14 @@ def measure_wide(layout, cell, rule):
 def check(path, top=None):
     layout, cell = load(path, top)
     log(f"rules: {path}, top cell {cell.name}, dbu {layout.dbu:g} um")
-    used = set(LAYERS) - {"IND"}
-    if all(region(layout, cell, name).is_empty() for name in used):
+    layers = read_layers(layout, cell)
+    if all(shapes.is_empty() for name, shapes in layers.items() if name != "IND"):
         raise InputError(f"cell {cell.name} has no shape on any layer these rules read")
 
-    results = [measure_ties(layout, cell)]
+    results = [measure_ties(layers, cell.bbox(), layout.dbu)]
     log(results[0].line())
     for rule in WIDE_RULES:
-        results.append(measure_wide(layout, cell, rule))
+        results.append(measure_wide(layers, rule, layout.dbu))
         log(results[-1].line())
     return results
 

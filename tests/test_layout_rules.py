@@ -116,6 +116,24 @@ class TieDistance(Folder):
         self.assertFalse(result.passed)
 
 
+    def test_areas_placed_in_subcells(self):
+        layout = db.Layout()
+        layout.dbu = 0.001
+        top = layout.create_cell("TOP")
+        device = layout.create_cell("device")
+        device.shapes(layout.layer(1, 0)).insert(db.DBox(0, 0, 1, 1))
+        for name, box in TIE:
+            top.shapes(layout.layer(*rules.LAYERS[name])).insert(db.DBox(*box))
+        top.insert(db.DCellInstArray(device.cell_index(), db.DTrans(db.DVector(5, 0)), db.DVector(8, 0),
+                                      db.DVector(0, 1), 3, 1))
+        path = os.path.join(self.folder, "tie_subcells.gds")
+        layout.write(path)
+        print("\n  tie_subcells:", flush=True)
+        result = rules.check(path)[0]
+        self.assertAlmostEqual(result.figure, 21.0, delta=0.005)
+        self.assertFalse(result.passed)
+
+
 class WideSpacing(Folder):
 
     def spacing(self, name, shapes, rule, layer):
@@ -255,7 +273,8 @@ class CommandLine(Folder):
         self.assertEqual(verdicts, ["PASS"] * (len(rules.WIDE_RULES) + 1))
 
     def test_violation_exits_one(self):
-        path = write_gds(os.path.join(self.folder, "violation.gds"), wide_line_with_neighbour("Metal3", 0.5, 0.2))
+        shapes = wide_line_with_neighbour("Metal3", 0.5, 0.2)
+        path = write_gds(os.path.join(self.folder, "violation.gds"), shapes)
         result = self.run_script(path)
         self.assertEqual(result.returncode, 1)
         self.assertIn("FAIL", result.stdout)
@@ -300,11 +319,12 @@ class KlayoutElsewhere(unittest.TestCase):
     def test_through_python_exe(self):
         interpreter = os.environ.get("PYTHON_EXE", "")
         if not interpreter or os.environ.get("LAYOUT_RULES_RERUN"):
-            self.fail(f"klayout.db cannot be imported by {sys.executable}; set PYTHON_EXE to a Python that has it")
+            self.fail(f"klayout.db cannot be imported by {sys.executable}, "
+                      "and PYTHON_EXE names no Python that has it")
         print(f"\n  klayout.db is missing here, running the tests with {interpreter}", flush=True)
         result = subprocess.run([interpreter, "-m", "unittest", "-v", "test_layout_rules"],
-                                cwd=os.path.dirname(os.path.abspath(__file__)), capture_output=True, text=True,
-                                env=dict(os.environ, LAYOUT_RULES_RERUN="1"))
+                                cwd=os.path.dirname(os.path.abspath(__file__)), capture_output=True,
+                                text=True, env=dict(os.environ, LAYOUT_RULES_RERUN="1"))
         print(result.stderr[-3000:], flush=True)
         self.assertEqual(result.returncode, 0, f"the layout rule tests failed under {interpreter}")
 
