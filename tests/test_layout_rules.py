@@ -30,7 +30,7 @@ def write_gds(path, shapes, top="TOP", extra_tops=()):
     for name in extra_tops:
         layout.create_cell(name).shapes(layout.layer(8, 0)).insert(db.DBox(0, 0, 1, 1))
     for layer, box in shapes:
-        number, datatype = rules.LAYERS.get(layer, (None, None)) if isinstance(layer, str) else layer
+        number, datatype = rules.LAYERS[layer] if isinstance(layer, str) else layer
         cell.shapes(layout.layer(number, datatype)).insert(db.DBox(*box))
     layout.write(path)
     return path
