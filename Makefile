@@ -17,6 +17,12 @@ netlists:
 	$(PYTHON) spice/make_badlane.py $(GENERATED)/spice/badlane.sp
 	$(PYTHON) benches/make_benches.py --folder $(GENERATED)/benches
 
+# Array layout, drawn by the Python that has the klayout module
+LAYOUT_PYTHON ?= $(PYTHON_EXE)
+.PHONY: layout
+layout:
+	$(LAYOUT_PYTHON) layout/array.py --output build/gds/array.gds
+
 # Rewrite the committed netlists and decks after a change to their scripts
 update:
 	$(PYTHON) spice/make_array.py netlist
@@ -35,7 +41,7 @@ sim: netlists
 unit:
 	$(PYTHON) scripts/run_tests.py
 
-signoff: netlists
+signoff: netlists layout
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  $(SIGNOFF) run $$config > build/$$(basename $$config .toml).signoff.log 2>&1; code=$$?; \
