@@ -1,0 +1,10 @@
+* Stand-in array whose BL0 is shorted to VSS
+
+.subckt array BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15 BLB0 BLB1 BLB2
++ BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15 WL0 WL1 WL2 WL3 WL4 WL5
++ WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD VSS
+Rshort BL0 VSS 1
+Cblb0 BLB0 VSS 7f
+Cbl8 BL8 VSS 9f
+Cwl0 WL0 VSS 30f
+.ends array

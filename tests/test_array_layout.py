@@ -1,0 +1,186 @@
+"""Array layout script tests"""
+
+import os
+import struct
+import subprocess
+import sys
+import tempfile
+import unittest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+SCRIPT = os.path.join(ROOT, "layout", "array.py")
+NETLIST = os.path.join(ROOT, "spice", "array.sp")
+
+# GDS record types
+END_LIBRARY = 0x04
+STRUCTURE_NAME = 0x06
+END_STRUCTURE = 0x07
+REFERENCE = 0x0A
+TEXT = 0x0C
+LAYER = 0x0D
+XY = 0x10
+END_ELEMENT = 0x11
+REFERENCE_NAME = 0x12
+STRING = 0x19
+
+
+def say(text):
+    print(f"  {text}", file=sys.stderr, flush=True)
+
+
+def layout_python():
+    python = os.environ.get("PYTHON_EXE", "")
+    if not python or not os.path.isfile(python):
+        raise RuntimeError("PYTHON_EXE must name the Python that has the klayout module")
+    return python
+
+
+def draw(output):
+    return subprocess.run([layout_python(), SCRIPT, "--output", output],
+                          capture_output=True, text=True, timeout=120)
+
+
+def port_order():
+    with open(NETLIST) as handle:
+        for line in handle:
+            if line.lower().startswith(".subckt array"):
+                return line.split()[2:]
+    raise AssertionError("no .subckt array line in spice/array.sp")
+
+
+def read_top(path, top="array"):
+    """Texts (name, layer, x, y) and references (cell name) of one structure, in file order."""
+    with open(path, "rb") as handle:
+        data = handle.read()
+    texts, references = [], []
+    structure = element = None
+    found = False
+    fields = {}
+    position = 0
+    while True:
+        if position + 4 > len(data):
+            raise ValueError(f"GDS ends without its library end record: {path}")
+        length, kind = struct.unpack(">HB", data[position:position + 3])
+        if length < 4 or position + length > len(data):
+            raise ValueError(f"broken GDS record at byte {position}: {path}")
+        body = data[position + 4:position + length]
+        position += length
+
+        # follow structures and elements
+        if kind == END_LIBRARY:
+            break
+        if kind == STRUCTURE_NAME:
+            structure = body.rstrip(b"\0").decode()
+            found = found or structure == top
+        elif kind == END_STRUCTURE:
+            structure = None
+        elif structure != top:
+            continue
+        elif kind in (TEXT, REFERENCE):
+            element, fields = kind, {}
+        elif kind == LAYER:
+            fields["layer"] = struct.unpack(">h", body)[0]
+        elif kind == XY:
+            fields["xy"] = struct.unpack(">ii", body[:8])
+        elif kind in (STRING, REFERENCE_NAME):
+            fields["name"] = body.rstrip(b"\0").decode()
+        elif kind == END_ELEMENT:
+            if element == TEXT:
+                x, y = fields["xy"]
+                texts.append((fields["name"], fields["layer"], x / 1000, y / 1000))
+            elif element == REFERENCE:
+                references.append(fields["name"])
+            element = None
+    if not found:
+        raise ValueError(f"no structure {top} in {path}")
+    return texts, references
+
+
+class Drawing(unittest.TestCase):
+
+    @classmethod
+    def setUpClass(cls):
+        cls.folder = tempfile.TemporaryDirectory()
+        cls.output = os.path.join(cls.folder.name, "array.gds")
+        say("drawing the array into a scratch folder")
+        cls.result = draw(cls.output)
+        if cls.result.returncode != 0:
+            raise RuntimeError(f"layout/array.py failed:\n{cls.result.stderr}")
+        cls.texts, cls.references = read_top(cls.output)
+
+    @classmethod
+    def tearDownClass(cls):
+        cls.folder.cleanup()
+
+    def test_labels_in_port_order(self):
+        say("comparing the top cell's labels with the ports of spice/array.sp")
+        self.assertEqual([name for name, *_ in self.texts], port_order())
+
+    def test_label_layers(self):
+        say("checking bitlines on Metal2 and the rest on Metal1")
+        for name, layer, _, _ in self.texts:
+            expected = 10 if name.startswith("BL") else 8
+            self.assertEqual(layer, expected, name)
+
+    def test_labels_follow_columns_and_rows(self):
+        say("checking that column and row labels run in index order")
+        where = {name: (x, y) for name, _, x, y in self.texts}
+        for prefix, axis in (("BL", 0), ("BLB", 0), ("WL", 1)):
+            places = [where[f"{prefix}{index}"][axis] for index in range(16)]
+            self.assertEqual(places, sorted(places), prefix)
+            self.assertEqual(len(set(places)), 16, prefix)
+
+    def test_ring_rows_use_ring_cell(self):
+        say("counting real and ring-row cells in the top cell")
+        self.assertEqual(len(self.references), 16 * 16 + 68)
+        self.assertEqual(self.references.count("bitcell_ring"), 2 * 18)
+        self.assertEqual(self.references.count("bitcell"), 16 * 16 + 2 * 16)
+
+    def test_reports_progress(self):
+        say("checking the script's progress lines")
+        self.assertIn("256 cells and 68 ring cells", self.result.stderr)
+        self.assertIn("wrote", self.result.stderr)
+
+
+class OutputPath(unittest.TestCase):
+
+    def test_refuses_other_suffix(self):
+        say("asking for a .txt output")
+        with tempfile.TemporaryDirectory() as folder:
+            output = os.path.join(folder, "array.txt")
+            result = draw(output)
+            self.assertEqual(result.returncode, 2)
+            self.assertFalse(os.path.exists(output))
+            self.assertIn("must be a .gds file", result.stderr)
+
+    def test_refuses_folder(self):
+        say("asking for a folder named like a GDS file")
+        with tempfile.TemporaryDirectory() as folder:
+            output = os.path.join(folder, "taken.gds")
+            os.mkdir(output)
+            result = draw(output)
+            self.assertEqual(result.returncode, 2)
+            self.assertEqual(os.listdir(output), [])
+
+
+class Reader(unittest.TestCase):
+
+    def test_truncated_file_fails(self):
+        say("reading a GDS cut short inside a record header")
+        with tempfile.NamedTemporaryFile(suffix=".gds") as handle:
+            handle.write(b"\x00\x06\x02\x02\x02\x58\x00\x1c")
+            handle.flush()
+            with self.assertRaises(ValueError):
+                read_top(handle.name)
+
+    def test_missing_top_fails(self):
+        say("reading a GDS without the array structure")
+        with tempfile.NamedTemporaryFile(suffix=".gds") as handle:
+            handle.write(b"\x00\x04\x04\x00")
+            handle.flush()
+            with self.assertRaises(ValueError):
+                read_top(handle.name)
+
+
+if __name__ == "__main__":
+    unittest.main()
