@@ -123,3 +123,13 @@ cross-coupled NMOS is the largest term. Without the drain capacitors its sensiti
 against 1.4 with them, and a trial with an 8/0.3 um input pair and 6/0.4 um cross-coupled NMOS
 gave 9.6 mV at tt for 35% more load on SAE and the bitlines. Neither was kept. Why the sampled
 sigma lies 34% above the estimate at tt is not found yet, and the aim stays on the pending list.
+
+Bitline capacitance bench printed no figure
+-------------------------------------------
+
+The first run of benches/bitline_cap.sp on the extracted array printed no capacitance, because
+``alter @ibl0[acmag] = 1`` changed the DC value of the current source and left its AC magnitude
+at zero, so the line's admittance could not be taken. The bench now uses ``alter ibl0 acmag = 1``.
+With the lines under test biased through 1 Mohm, the stand-in array in
+tests/cases/bitline_cap_array.sp then gave 12.88 fF for a line of 13 fF, because the line beside
+it was not held at AC ground at 100 MHz. The bias resistors are now 1 kohm, which gives 13.00 fF.
