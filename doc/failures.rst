@@ -127,9 +127,9 @@ sigma lies 34% above the estimate at tt is not found yet, and the aim stays on t
 Bitline capacitance bench printed no figure
 -------------------------------------------
 
-The first run of benches/bitline_cap.sp on the extracted array printed no capacitance, because
-``alter @ibl0[acmag] = 1`` changed the DC value of the current source and left its AC magnitude
-at zero, so the line's admittance could not be taken. The bench now uses ``alter ibl0 acmag = 1``.
-With the lines under test biased through 1 Mohm, the stand-in array in
-tests/cases/bitline_cap_array.sp then gave 12.88 fF for a line of 13 fF, because the line beside
-it was not held at AC ground at 100 MHz. The bias resistors are now 1 kohm, which gives 13.00 fF.
+The first run of benches/bitline_cap.sp on the stand-in array of tests/cases/bitline_cap_array.sp
+printed no capacitance, because ``alter @ibl0[acmag] = 1`` changed the DC value of the current
+source and left its AC magnitude at zero, so the line's admittance could not be taken. The bench
+now uses ``alter ibl0 acmag = 1``. With the lines under test biased through 1 Mohm, the stand-in
+then gave 12.88 fF for a line of 13 fF, because the line beside it was not held at AC ground at
+100 MHz. The bias resistors are now 1 kohm, which gives 13.00 fF.
