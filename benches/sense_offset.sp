@@ -1,24 +1,32 @@
-Sense amplifier input offset by bisection
+Sense amplifier input offset on precharged floating bitlines
 
 .csparam supply = {vdd}
 .option method=gear reltol=1e-4
 
-* supply and sense enable
+* supply
 VDD VDD 0 {vdd}
-VSAE sae_in 0 pulse(0 {vdd} 0.8n 100p 100p 5n 10n)
-XSAEBUF SAE sae_in VDD 0 sg13g2_buf_2
 
-* bitline feeds
-* The lower line ramps away from VDD after 0.1 ns, as a cell would pull it, and settles
-* through 2 kohm well before sense enable at 0.95 ns.
-VBL bl_feed 0 pulse({vdd} {vdd} 0.1n 200p 200p 5n 10n)
-VBLB blb_feed 0 pulse({vdd} {vdd} 0.1n 200p 200p 5n 10n)
-RBL bl_feed BL 2k
-RBLB blb_feed BLB 2k
+* precharge
+* Each line is charged to its own level and floats from 0.3 ns on, so the input is the
+* difference of the two levels. The switches are drawn without mismatch (mm_ok=0), because
+* their charge injection belongs to the column and not to the amplifier.
+VPCH pch_in 0 pulse(0 {vdd} 0.2n 100p 100p 5n 10n)
+XPCHBUF PCH_B pch_in VDD 0 sg13g2_buf_2
+VBL bl_level 0 dc {vdd}
+VBLB blb_level 0 dc {vdd}
+XPBL BL PCH_B bl_level VDD sg13_lv_pmos w=0.5u l=0.13u mm_ok=0
+XPBLB BLB PCH_B blb_level VDD sg13_lv_pmos w=0.5u l=0.13u mm_ok=0
 
-* bitline load, estimated as 25 fF of array and 12 fF of column circuits a line
+* bitline load, 25 fF of array and 12 fF of column circuits a line
 XCBL BL 0 cparasitic c=37f
 XCBLB BLB 0 cparasitic c=37f
+
+* sense enable
+* 35 fF stands in for the other fifteen tails and the wire, so that SAE rises in 125 ps
+* (10% to 90%, tt) as the sense timer drives it in the macro.
+VSAE sae_in 0 pulse(0 {vdd} 0.8n 100p 100p 5n 10n)
+XSAEBUF SAE sae_in VDD 0 sg13g2_buf_2
+XCSAE SAE 0 cparasitic c=35f
 
 * device under test
 XSA BL BLB SAE Q VDD 0 sense_amp
@@ -57,7 +65,7 @@ dowhile runs < 11
     let input = 0.0003
   end
 
-  * feed the higher line at VDD and pull the other one down by the input
+  * precharge the higher line to VDD and the other one lower by the input
   if input > 0
     let bl_level = supply
     let blb_level = supply - input
@@ -65,15 +73,19 @@ dowhile runs < 11
     let bl_level = supply + input
     let blb_level = supply
   end
-  alter @vbl[pulse] = [ $&supply $&bl_level 0.1n 200p 200p 5n 10n ]
-  alter @vblb[pulse] = [ $&supply $&blb_level 0.1n 200p 200p 5n 10n ]
+  alter vbl dc = $&bl_level
+  alter vblb dc = $&blb_level
   tran 10p 4n
 
-  * check the latch rails before sense enable and at the end
+  * check the precharge levels and the latch rails before sense enable, and the rails at the end
   let q_start = -99
   let qb_start = -99
-  meas tran q_start find v(xsa.latch_q) at=0.85n > /dev/null
-  meas tran qb_start find v(xsa.latch_qb) at=0.85n > /dev/null
+  let bl_start = -99
+  let blb_start = -99
+  meas tran q_start find v(xsa.latch_q) at=0.75n > /dev/null
+  meas tran qb_start find v(xsa.latch_qb) at=0.75n > /dev/null
+  meas tran bl_start find v(bl) at=0.75n > /dev/null
+  meas tran blb_start find v(blb) at=0.75n > /dev/null
   let last = length(time) - 1
   let q_end = v(xsa.latch_q)[last]
   let qb_end = v(xsa.latch_qb)[last]
@@ -91,6 +103,11 @@ dowhile runs < 11
     let broken = 1
   end
   if q_start < -1 or qb_start < -1
+    let broken = 1
+  end
+
+  * The lines must hold their precharge difference within 2 mV when sense enable rises.
+  if abs(bl_start - blb_start - input) > 0.002
     let broken = 1
   end
 
@@ -143,7 +160,7 @@ if broken = 0 and resolve > 0 and sense_to_q > 0
   echo "resolve_ps = $&resolve_ps"
   echo "q_ps = $&q_ps"
 else
-  echo "no offset: decision did not flip inside the range or a latch node was not at a rail"
+  echo "no offset: decision did not flip inside the range, a latch node was not at a rail or a line lost its level"
 end
 .endc
 .end

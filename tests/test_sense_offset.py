@@ -126,6 +126,13 @@ class SenseOffsetBisection(unittest.TestCase):
         figures = self.simulate("no_initial_state", body)
         self.assertNotIn("offset_mv", figures)
 
+    # a line that droops after precharge must print nothing
+    def test_leaking_line(self):
+        self.assertIn(DUT_LINE, self.body)
+        body = self.body.replace(DUT_LINE, DUT_LINE + "\nRLEAK BL 0 3meg")
+        figures = self.simulate("leaking_line", body)
+        self.assertNotIn("offset_mv", figures)
+
     # a deck that cannot run must print nothing
     def test_missing_sense_amp(self):
         figures = self.simulate("missing_cell", self.body.replace("sense_amp", "sense_amp_missing"))
