@@ -7,7 +7,7 @@ CORNER ?= tt
 
 GENERATED := build/generated
 
-.PHONY: all netlists update checkerboard sim unit test signoff pending cpu clean
+.PHONY: all netlists update checkerboard sim crossings ripple-sweep extended unit test signoff pending cpu clean
 
 all: netlists
 
@@ -18,10 +18,14 @@ netlists:
 	$(PYTHON) benches/make_benches.py --folder $(GENERATED)/benches
 
 # Array layout, drawn by the Python that has the klayout module
-LAYOUT_PYTHON ?= $(PYTHON_EXE)
-.PHONY: layout
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+.PHONY: layout rules
 layout:
 	$(LAYOUT_PYTHON) layout/array.py --output build/gds/array.gds
+
+# LU.b and the wide-metal spacing rules, measured on the drawn array by the project's own script
+rules: layout
+	$(LAYOUT_PYTHON) layout/rules.py build/gds/array.gds
 
 # Rewrite the committed netlists and decks after a change to their scripts
 update:
@@ -36,6 +40,27 @@ checkerboard: netlists
 # One bench at one corner, e.g. make sim BENCH=read_snm CORNER=sf
 sim: netlists
 	$(SIGNOFF) sim signoff/badlane.toml $(BENCH) --corner $(CORNER)
+
+# Runs outside CI, recorded in doc/crossings.rst and doc/extended_run.rst
+JOBS ?= 4
+CROSSINGS := ss_hot,ff_low,ff_cold,sf_cold,fs_cold,sf_high,fs_high,ss_bcs,ff_wcs
+CROSSING_BENCHES := read_snm write_margin sense_offset bitline_split write_read
+RIPPLE_PHASES := 0,0.5n,1n,1.5n,2n,2.5n,3n,3.5n
+
+# Each block's shortest bench at the crossings of the ranges, nominal (about 10 minutes on 4 cores)
+crossings: netlists layout
+	@echo "crossings: $(CROSSING_BENCHES) at $(CROSSINGS), table in build/crossings/spec/table.md"
+	$(SIGNOFF) sim sweeps/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings
+
+# A write and its read at eight phases of the supply ripple, five corners (about 40 minutes on 4 cores)
+ripple-sweep: netlists layout
+	@echo "ripple sweep: write_read at $(RIPPLE_PHASES), table in build/ripple/spec/table.md"
+	$(SIGNOFF) sim sweeps/crossings.toml write_read --corner tt,ss,ff,sf,fs --at ripple_delay=$(RIPPLE_PHASES) -j $(JOBS) --out build/ripple
+
+# The full 16-word pattern on the extracted array at ss (about an hour on one core)
+extended: netlists layout
+	@echo "extended run: 64 cycles at ss, figures in build/extended/spec/table.md"
+	$(SIGNOFF) sim sweeps/crossings.toml extended --corner ss -j 1 --out build/extended
 
 # Project tests, then sign-off
 unit:
@@ -56,7 +81,7 @@ pending:
 cpu:
 	$(PYTHON) scripts/cpu_times.py build/signoff
 
-test: unit
+test: unit rules
 	@mkdir -p build
 	@$(MAKE) --no-print-directory signoff; status=$$?; \
 	  $(MAKE) --no-print-directory pending cpu; exit $$status

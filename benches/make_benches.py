@@ -7,6 +7,11 @@ import sys
 HERE = pathlib.Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent / "spice"))
 
+import make_array  # noqa: E402
+
+# The whole-macro decks simulate the extracted array, whose netlist is flat (x1/n becomes x1_n)
+ARRAY_FLAT = True
+
 
 WORDS = 16
 BITS = 16
@@ -181,8 +186,9 @@ def expected_storage(rows=(0, WORDS - 1)):
     for row in rows:
         for bit in range(BITS):
             one = (START_WORDS[row] >> bit) & 1
-            levels[f"v(xmacro.xarray.xr{row}c{bit}.q)"] = one
-            levels[f"v(xmacro.xarray.xr{row}c{bit}.qb)"] = 1 - one
+            cell = f"xr{row}c{bit}"
+            for node, level in (("q", one), ("qb", 1 - one)):
+                levels[f"v({make_array.storage_node('xmacro.xarray', cell, node, ARRAY_FLAT)})"] = level
     for bit in range(BITS):
         one = (START_Q >> bit) & 1
         levels[f"v(xmacro.xsense{bit}.latch_q)"] = one
@@ -191,10 +197,8 @@ def expected_storage(rows=(0, WORDS - 1)):
 
 
 def initial_state(vdd_value):
-    import make_array
-
     lines = ["* storage nodes at power-up"]
-    lines += make_array.ic_lines("xmacro.xarray", START_WORDS, "{vdd}")
+    lines += make_array.ic_lines("xmacro.xarray", START_WORDS, "{vdd}", flat=ARRAY_FLAT)
     for bit in range(BITS):
         one = (START_Q >> bit) & 1
         lines.append(f".ic v(xmacro.xsense{bit}.latch_q)={{vdd*{one}}}")
@@ -450,10 +454,10 @@ def bitline_split(vdd_value=1.2):
         lines.append(f"Xload_q{bit} q{bit}_load q{bit} vbench 0 sg13g2_buf_1")
         lines.append(f"Xwire_q{bit} q{bit} 0 cparasitic c={Q_WIRE}")
     lines.append("Xwrite0 bl0 blb0 din0 dinb0 wde 0 write_driver")
-    lines += ["", "* estimated wire loads, as in the top level"]
+    lines += ["", "* wire loads of the drawn array and the estimated column and bus wire"]
     for bit in range(BITS):
-        lines.append(f"Xcw_bl{bit} bl{bit} 0 cparasitic c={make_badlane.bitline_ff()}")
-        lines.append(f"Xcw_blb{bit} blb{bit} 0 cparasitic c={make_badlane.bitline_ff()}")
+        lines.append(f"Xcw_bl{bit} bl{bit} 0 cparasitic c={make_badlane.bitline_ff('bl')}")
+        lines.append(f"Xcw_blb{bit} blb{bit} 0 cparasitic c={make_badlane.bitline_ff('blb')}")
     for row in range(WORDS):
         lines.append(f"Xcw_wl{row} wl{row} 0 cparasitic c={make_badlane.wordline_ff()}")
     for net in ("pch_b", "wde", "sae"):

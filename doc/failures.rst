@@ -38,8 +38,9 @@ Wordline driver sized for the real load only
 --------------------------------------------
 
 With a 40 fF wordline the driver reaches the far end in 426 ps at ss, over the 0.40 ns budget.
-It meets the budget up to about 32 fF. The estimated load is 13 fF, so the driver was left as it
-is and must be checked again against the extracted wordline.
+It meets the budget up to about 32 fF. The estimated load was 13 fF, so the driver was first
+left as it was. The drawn wordline proved heavier, and the driver was widened (see Drawn array
+loads far above the wire estimate).
 
 Precharge released too late
 ---------------------------
@@ -133,3 +134,33 @@ source and left its AC magnitude at zero, so the line's admittance could not be 
 now uses ``alter ibl0 acmag = 1``. With the lines under test biased through 1 Mohm, the stand-in
 then gave 12.88 fF for a line of 13 fF, because the line beside it was not held at AC ground at
 100 MHz. The bias resistors are now 1 kohm, which gives 13.00 fF.
+
+Drawn array loads far above the wire estimate
+---------------------------------------------
+
+With the drawn loads, the split fell to 52 to 82 mV at the five corners, where the estimated
+loads had given 195 to 271 mV. The estimate had put the array's bitline wire at 3.6 fF and its
+wordline wire at 4.5 fF, from a cell pitch of 2.5 by 2.0 um at 0.1 fF/um. The drawn cell is 2.06
+by 2.82 um, and its bitlines on Metal2 run beside the VDD and VSS lines of the same layer. The
+extraction gives 17.4 fF of wire on BL and 15.0 fF on BLB, for a line of 20.7 fF in all
+(``signoff run signoff/array.toml``, extracted), and 23.8 fF on each wordline. The wordline then
+rose so slowly that four timer stages fired SAE only 47 to 107 ps after its 50% point.
+
+Two changes fixed it. The wordline driver was widened to 2.2 um NMOS and 5.0/0.18 um PMOS, with
+its second stage at 1.0 and 2.0 um. The sense timer went from four to six stages, because a chain
+of five inverts the delayed clock and fired SAE before the wordline. On the schematic with the
+extracted loads, at the five corners, the wordline's 50% point then lies 368 to 783 ps after the
+clock, and SAE 154 to 334 ps after it, for a nominal split of 258 to 368 mV (260 mV at sf). These
+figures come from a copy of the bitline_split bench that also measures both edges, nominal, with
+the array's extracted wire as capacitors, and the macro's own runs follow in the yield budget. The
+wider output PMOS raises the standby leakage at ff from 3.59 to 3.81 nA a bit (``signoff sim
+signoff/badlane.toml leakage --corner ff``, extracted array), under the 4 nA limit.
+
+Both paths scale by about 2.1 from ff to ss, so the window from wordline to SAE spreads by 180 ps
+over the corners in absolute terms, more than the 154 ps window at ff. That spread is the common
+slowing of two MOS delays and moves both edges together. Scaled to the row delay of ff, the window
+is 150 to 161 ps at the five corners, so the two paths track within 12 ps, far inside the window.
+
+The wordline delay at ss is 783 ps against the architecture's 0.70 ns for the clock buffer, WLEN,
+row gate and driver, and the wordline_delay stretch row prints it at every corner. Read access
+stays inside its 4.5 ns limit and the 3.5 ns stretch.

@@ -71,7 +71,7 @@ XNF6 rep_row_b rep_en rep_n1 VSS sg13_lv_nmos w=0.45u l=0.13u
 XNF7 rep_n1 VDD rep_n2 VSS sg13_lv_nmos w=0.45u l=0.13u
 XNF8 rep_n2 VDD VSS VSS sg13_lv_nmos w=0.45u l=0.13u
 Xrepdrv rep_row_b rep_wl VDD VSS wordline_driver
-XCF2 rep_wl VSS cparasitic c=4.5f                  ; estimate, wordline wire of 18 cells
+XCF2 rep_wl VSS cparasitic c=23.84f                 ; wordline wire of the drawn array, from its extraction
 XGL VSS rep_wl VSS VSS sg13_lv_nmos w=7.2u l=0.13u ng=36   ; pass gates of 18 cells, grounded so they never leak
 
 * delayed clock, two gates past the replica wordline

@@ -117,6 +117,10 @@ def ic_lines(prefix, words, vdd=1.2, flat=False):
         lines.append(f".nodeset v({storage_node(prefix, name, 'qb', flat)})={qb}")
 
     # hold ring cells at zero
+    # The extracted array keeps Magic's own names for the ring's storage nodes, so the flat form
+    # leaves them out. An unpowered cell has no loop gain and settles at zero by itself.
+    if flat:
+        return lines
     for name, _ in ring_cells():
         lines.append(f".ic v({storage_node(prefix, name, 'q', flat)})=0 "
                      f"v({storage_node(prefix, name, 'qb', flat)})=0")

@@ -7,25 +7,34 @@ import sys
 WORDS = 16
 BITS = 16
 
-# Estimated pitch of a cell and wire capacitance, until the array is drawn
-CELL_WIDTH_UM = 2.5
-CELL_HEIGHT_UM = 2.0
+# Drawn pitch of a cell and the estimated wire of the column circuits, which are not drawn
+CELL_WIDTH_UM = 2.06
+CELL_HEIGHT_UM = 2.82
 WIRE_FF_PER_UM = 0.1
 COLUMN_CIRCUIT_UM = 20.0
 CONTROL_ROUTE_UM = 30.0
 LATCH_SPAN_UM = 80.0
+
+# Wire of the drawn array, for the schematic benches that type out their cells: the extracted
+# array's line capacitance less the schematic array's, both from the bitline_cap bench at tt.
+ARRAY_BITLINE_WIRE_FF = {"bl": 17.36, "blb": 14.98}
+ARRAY_WORDLINE_WIRE_FF = 23.84
 
 
 def wire_ff(length_um):
     return f"{length_um * WIRE_FF_PER_UM:.2f}f"
 
 
-def bitline_ff():
-    return wire_ff((WORDS + 2) * CELL_HEIGHT_UM + COLUMN_CIRCUIT_UM)
+def column_wire_ff():
+    return wire_ff(COLUMN_CIRCUIT_UM)
+
+
+def bitline_ff(line="bl"):
+    return f"{ARRAY_BITLINE_WIRE_FF[line] + COLUMN_CIRCUIT_UM * WIRE_FF_PER_UM:.2f}f"
 
 
 def wordline_ff():
-    return wire_ff((BITS + 2) * CELL_WIDTH_UM)
+    return f"{ARRAY_WORDLINE_WIRE_FF:.2f}f"
 
 
 def column_bus_ff():
@@ -41,8 +50,7 @@ def netlist(name="badlane", split=False):
     array_supply, column_supply, row_supply = (
         ("VDD_ARRAY", "VDD_COLUMN", "VDD_ROW") if split else ("VDD", "VDD", "VDD"))
     supplies = " ".join(dict.fromkeys((array_supply, column_supply, row_supply)))
-    bitline = bitline_ff()
-    wordline = wordline_ff()
+    column_wire = column_wire_ff()
     column_bus = column_bus_ff()
     latch_bus = latch_bus_ff()
 
@@ -94,15 +102,13 @@ def netlist(name="badlane", split=False):
 
     out += [
         "",
-        "* estimated wire loads",
-        f"* Cell pitch taken as {CELL_WIDTH_UM} um by {CELL_HEIGHT_UM} um at {WIRE_FF_PER_UM} fF/um;"
-        " these go once the array is drawn and extracted.",
+        "* estimated wire loads of the circuits around the array",
+        f"* The array is drawn and brings its own wire. The column circuits and the buses are not drawn,"
+        f" so {WIRE_FF_PER_UM} fF/um stands for them.",
     ]
     for c in range(BITS):
-        out.append(f"Xcw_bl{c} bl{c} VSS cparasitic c={bitline}")
-        out.append(f"Xcw_blb{c} blb{c} VSS cparasitic c={bitline}")
-    for r in range(WORDS):
-        out.append(f"Xcw_wl{r} wl{r} VSS cparasitic c={wordline}")
+        out.append(f"Xcw_bl{c} bl{c} VSS cparasitic c={column_wire}")
+        out.append(f"Xcw_blb{c} blb{c} VSS cparasitic c={column_wire}")
     for net in ("pch_b", "wde", "sae"):
         out.append(f"Xcw_{net} {net} VSS cparasitic c={column_bus}")
     out.append(f"Xcw_latch_enable latch_enable VSS cparasitic c={latch_bus}")

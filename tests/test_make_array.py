@@ -129,8 +129,9 @@ class InitialConditions(unittest.TestCase):
         lines = make_array.ic_lines("xmacro.xarray", [1] + [0] * 15, 1.2, flat=True)
         self.assertEqual(lines[0], ".ic v(xmacro.xarray.xr0c0_q)=1.2")
         self.assertEqual(lines[1], ".nodeset v(xmacro.xarray.xr0c0_qb)=0")
-        self.assertEqual(lines[-1], ".ic v(xmacro.xarray.xring_r17_q)=0 v(xmacro.xarray.xring_r17_qb)=0")
-        self.assertFalse(any(".q)" in line or ".qb)" in line for line in lines))
+        self.assertEqual(lines[-1], ".nodeset v(xmacro.xarray.xr15c15_qb)=1.2")
+        self.assertEqual(len(lines), 2 * 256)
+        self.assertFalse(any(".q)" in line or ".qb)" in line or "xring" in line for line in lines))
 
     def test_parameter_supply(self):
         say("checking that a bench parameter stands as the supply")

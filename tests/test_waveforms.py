@@ -168,14 +168,14 @@ class CheckerboardTest(unittest.TestCase):
     def test_storage_between_rails(self):
         print("checkerboard: a cell at mid-supply as the window opens fails")
         pattern = Pattern()
-        pattern.waves["v(xmacro.xarray.xr0c7.q)"][:] = VDD / 2
+        pattern.waves["v(xmacro.xarray.xr0c7_q)"][:] = VDD / 2
         with self.assertRaises(waveforms.MeasurementError):
             waveforms.checkerboard(pattern.waves, VDD, plan.CHECKERBOARD)
 
     def test_storage_on_wrong_rail(self):
         print("checkerboard: a cell that powered up in the other state fails")
         pattern = Pattern()
-        name = "v(xmacro.xarray.xr15c3.q)"
+        name = "v(xmacro.xarray.xr15c3_q)"
         pattern.waves[name] = VDD - pattern.waves[name]
         with self.assertRaises(waveforms.MeasurementError):
             waveforms.checkerboard(pattern.waves, VDD, plan.CHECKERBOARD)
