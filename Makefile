@@ -1,4 +1,5 @@
 # Badlane
+SHELL := bash
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
@@ -69,8 +70,7 @@ unit:
 signoff: netlists layout
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
-	  $(SIGNOFF) run $$config > build/$$(basename $$config .toml).signoff.log 2>&1; code=$$?; \
-	  cat build/$$(basename $$config .toml).signoff.log; \
+	  $(SIGNOFF) run $$config 2>&1 | tee build/$$(basename $$config .toml).signoff.log; code=$${PIPESTATUS[0]}; \
 	  tail -n 1 build/$$(basename $$config .toml).signoff.log | grep -Eq 'SIGNOFF (PASS|OPEN)' || status=1; \
 	  [ $$code -eq 0 ] || status=1; \
 	done; exit $$status

@@ -4,7 +4,8 @@ Design review
 The plan of the macro was read by reviewers who had no part in it, with only the
 specification and the plan in hand. They worked concrete cases through it and
 reported the faults they could show. The plan was then fixed, and no limit of the
-specification was eased. A second reading of the plan added the last three cases.
+specification was eased. A second reading of the plan added cases 8 to 10, and a reading of the first
+sign-off run of the whole macro on the schematic added cases 11 to 14.
 The table keeps each case, its fix and the test or run that covers it.
 
 .. list-table::
@@ -108,3 +109,36 @@ The table keeps each case, its fix and the test or run that covers it.
      - write_margin also runs 30 fixed-seed samples at every corner. The comparison of
        the model's sigmas with the sampled ones is listed until the model exists.
      - write_margin_mismatch row; the model item in signoff/pending.
+   * - 11
+     - The sense offset sat close to its limit. Its 30-sample sigma was 11.6 mV at ff
+       against 12 mV, while a sigma from 30 samples spreads by about 13%, and the device
+       sensitivities explained only 7.6 mV of it. The bench fed both inputs through
+       2 kohm, while a bitline floats at sense time and falls by 0.3 V within 50 ps of
+       SAE at ff.
+     - major
+     - sense_offset precharges both lines and lets them float before SAE, with 37 fF on
+       each and an SAE edge as slow as the macro's. benches/offset_terms.py moves each
+       mismatch term of every device of the amplifier and its drain capacitors by one
+       sigma, and the yield budget lists every term.
+     - sense_offset_sigma row; the term table of the yield budget, Sense amplifier.
+   * - 12
+     - No read was repeated. Every read of the checkerboard followed a write of the same
+       row, so a read that upset its cells would still have passed.
+     - minor
+     - The checkerboard reads each of its rows a second time with no write between, and
+       a cell flipped by the first read shows as bit errors in the second.
+     - checkerboard row at every corner, on the extracted array.
+   * - 13
+     - A bench that nothing ran. The row path deck stood in no configuration.
+     - minor
+     - The deck is removed. The checkerboard times the clock edge to the wordline's 50%
+       point on every read.
+     - wordline_delay stretch row, against the 0.70 ns that the architecture gives the
+       clock buffer, WLEN, row gate and driver.
+   * - 14
+     - Stability and start-up were not stated. The specification asks for the stability
+       of each feedback amplifier and the start-up of each self-biased block.
+     - minor
+     - The macro contains neither. The sense amplifier is a clocked latch that is reset
+       every cycle, and every other block is static logic, so the README says so.
+     - The README, Design.

@@ -164,3 +164,48 @@ is 150 to 161 ps at the five corners, so the two paths track within 12 ps, far i
 The wordline delay at ss is 783 ps against the architecture's 0.70 ns for the clock buffer, WLEN,
 row gate and driver, and the wordline_delay stretch row prints it at every corner. Read access
 stays inside its 4.5 ns limit and the 3.5 ns stretch.
+
+Sense offset input moved in 10 uV steps
+---------------------------------------
+
+The sense_offset bench set each precharge level with ``alter vbl dc = $&bl_level``. The
+substitution writes six significant digits, so a level near 1.2 V moved in steps of 10 uV. The
+row's own bisection ends at 0.3 mV and did not notice, but benches/offset_terms.py, which bisects
+to 1.2 uV, returned the nominal offset exactly for 116 of its 238 runs at tt and gave every term
+in steps of 4.9 uV (``python3 benches/offset_terms.py --corner tt``, schematic). The bench now
+holds both sources at VDD and sets the lower line through a drop source in series (VBLDROP,
+VBLBDROP). Six digits of a value no larger than 80 mV resolve the input to 0.1 uV. The 30-sample
+sigmas did not move at any corner (``signoff sim signoff/badlane.toml sense_offset --samples 30``,
+schematic).
+
+Offset term runs left the latch unresolved at ss
+------------------------------------------------
+
+At ss one run of benches/offset_terms.py printed no offset. Its bisection had come within 1 uV
+of the balance point, and at 4 ns, the end of the bench's transient, the StrongARM had only just
+decided, so the set-reset latch was still between its rails and the bench refused the run. The
+script now runs each bisection step to 5.2 ns, still before precharge returns at 5.3 ns. The
+row's own bisection stops 0.3 mV from the balance and is not affected.
+
+Offset term wrapper without the kit's instance parameters
+---------------------------------------------------------
+
+The copy of the kit's MOS subcircuit that benches/offset_terms.py uses to move one term stopped
+every run with ``Undefined parameter [pre_layout]`` while it declared only w, l and the junction
+parameters. The kit's parameter library, which the copy includes inside the subcircuit as the kit
+does, refers to ng, rfmode and pre_layout. The copy now declares every parameter of the kit's
+own subcircuit with its default, and each corner checks that all devices through the copy give
+the kit's offset within 0.02 mV.
+
+Operating point lost at ff and low supply
+-----------------------------------------
+
+At the crossing ff_low (ff, 1.08 V, 85 C) the write_read deck, the whole macro with the
+extracted array, spent its full 30 minutes in dynamic gmin stepping and gave no figure (``make
+crossings``). With gmin stepping turned off (``.option gminsteps=0``) the same deck found its
+operating point by source stepping within a minute, and the write and read passed with an access
+of 1.27 ns. That option does not serve at ss, 1.08 V and 0 C: source stepping fails there, and
+so does spice3 gmin stepping (``gminsteps=10``), and the operating point falls back to a slow
+transient start. Spice3 gmin stepping also crawled at ff_low. The decks keep dynamic gmin
+stepping, which finds the operating point at all five corners of the specification in under a
+minute, and the ff_low figures in doc/crossings.rst come from the deck with ``gminsteps=0``.
