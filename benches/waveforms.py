@@ -122,6 +122,7 @@ def checkerboard(waves, vdd, pattern, storage=None):
     splits = []
     gaps = []
     delays = []
+    windows = []
     errors = 0
     for cycle, ((operation, row, word), edge) in enumerate(zip(pattern, edges)):
         end = edge + period - SAMPLE_BEFORE_EDGE_NS * 1e-9
@@ -156,6 +157,8 @@ def checkerboard(waves, vdd, pattern, storage=None):
         if rise is None:
             raise MeasurementError(f"wordline {row} never rose in cycle {cycle}")
         delays.append(rise - edge)
+        if operation == "read":
+            windows.append(fire - rise)
         low = first_crossing(time, wordline, 0.1 * vdd, False, rise, end)
         on = first_crossing(time, precharge, vdd / 2, False, edge, end)
         if low is None or on is None:
@@ -170,6 +173,7 @@ def checkerboard(waves, vdd, pattern, storage=None):
         "split_mv": min(splits) * 1e3,
         "wl_off_to_precharge_ps": min(gaps) * 1e12,
         "wl_delay_ps": max(delays) * 1e12,
+        "sae_after_wl_ps": min(windows) * 1e12,
     }
 
 

@@ -122,6 +122,29 @@ class CheckerboardTest(unittest.TestCase):
             figures = waveforms.checkerboard(pattern.waves, VDD, plan.CHECKERBOARD)
             self.assertAlmostEqual(figures["wl_delay_ps"], 900, delta=5)
 
+    def test_sense_window(self):
+        print("checkerboard: SAE after the wordline, the shortest window of either row")
+        self.assertAlmostEqual(waveforms.checkerboard(Pattern().waves, VDD, plan.CHECKERBOARD)
+                               ["sae_after_wl_ps"], 500, delta=5)
+        half = plan.PERIOD_NS / 2 * NS
+        for late in (0, 15):
+            pattern = Pattern()
+            pattern.waves[f"v(xmacro.wl{late})"] = sum(
+                ramp(pattern.time, edge + 0.7 * NS, edge + half + 0.3 * NS, 0, VDD)
+                for edge, cycle in zip(pattern.edges, plan.CHECKERBOARD) if cycle[1] == late)
+            figures = waveforms.checkerboard(pattern.waves, VDD, plan.CHECKERBOARD)
+            self.assertAlmostEqual(figures["sae_after_wl_ps"], 200, delta=5)
+
+    def test_sense_before_wordline(self):
+        print("checkerboard: SAE ahead of the wordline gives a negative window")
+        pattern = Pattern()
+        half = plan.PERIOD_NS / 2 * NS
+        pattern.waves["v(xmacro.wl15)"] = sum(
+            ramp(pattern.time, edge + 1.2 * NS, edge + half + 0.3 * NS, 0, VDD)
+            for edge, cycle in zip(pattern.edges, plan.CHECKERBOARD) if cycle[1] == 15)
+        figures = waveforms.checkerboard(pattern.waves, VDD, plan.CHECKERBOARD)
+        self.assertAlmostEqual(figures["sae_after_wl_ps"], -300, delta=5)
+
     def test_slowest_bit_is_taken(self):
         print("checkerboard: the slowest bit sets the access, whichever bit it is")
         for bit in (0, 15):

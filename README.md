@@ -15,9 +15,21 @@ Pelgrom's law turns device area into a mismatch allowance for each cell and each
                    └─ sense_timer ─ SAE ─► sense_amp ×16 ─┴─► Q[15:0]
 ```
 
-A read is launched by the rising clock edge. The word appears on Q about 1.3 ns later at tt and is
-held by the sense amplifiers' set-reset latches until the next read. Write and idle cycles never
-move Q.
+## Design
+
+A read is launched by the rising clock edge. The input latches close, the row decoder and a
+wordline driver raise one of the 16 wordlines, and the selected cells pull one line of each
+bitline pair down from its precharge. The sense timer delays the clock through six stages
+whose delay follows the NMOS, as the cell's read current does, and fires SAE on all 16 StrongARM
+sense amplifiers. Their set-reset latches hold Q until the next read. Precharge and the latch
+enable come from a replica of the wordline path, so the wordline is off before precharge turns
+on in every cycle. The yield budget (doc/yield_budget.rst) gives the reasons for the sizes.
+
+The macro contains no feedback amplifier and no self-biased block. The sense amplifier is a
+clocked latch that is reset while SAE is low, every other block is static CMOS logic, and no
+node is biased by a reference, so there is no loop whose stability or start-up needs a check.
+The dummy ring of 68 cells around the array is unpowered (its VDD at VSS), and its n-well is tied
+to VNW at VDD.
 
 ## Results
 
@@ -66,24 +78,38 @@ neither RE nor WE, the cycle is idle: no wordline rises and no sense happens.
 
 ## Use
 
-You need ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with NumPy, and the
+You need ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with NumPy, a Python with
+the klayout module (`$PYTHON_EXE`, or `pip install klayout`) for the layout scripts, and the
 sign-off command `signoff`, which the project needs and does not contain. Only a `signoff run`
 whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that fails is
 listed in signoff/pending.
 
-Run the main job, the checkerboard pattern at the typical corner, which prints the access time
-and the bit errors:
+| command | what it runs | time |
+|---|---|---|
+| `make layout` | draws the array and its dummy ring into build/gds/array.gds | seconds |
+| `make rules` | the project's own check of LU.b and the wide-metal spacing rules on the drawn array | seconds |
+| `make checkerboard` | the checkerboard pattern at tt, access time and bit errors | about 10 minutes |
+| `make sim BENCH=read_snm CORNER=sf` | one bench at one corner while designing | 1 to 10 minutes |
+| `make test` | the unit tests, the rules, `signoff run` on each configuration in signoff/, the pending list and each bench's CPU time | about 30 minutes on 8 cores |
+| `make crossings` | each block's shortest bench at the crossings of the ranges (doc/crossings.rst) | about 30 minutes on 4 cores |
+| `make ripple-sweep` | a write and its read at eight phases of the supply ripple, five corners (doc/ripple_sweep.rst) | about an hour on 4 cores |
+| `make extended` | the full 16-word pattern on the extracted array at ss (doc/extended_run.rst) | about an hour on one core |
 
-    make checkerboard
+The long jobs print each run as it ends, and `signoff run` prints each check as it ends. After a
+change to spice/make_array.py, spice/make_badlane.py or benches/make_benches.py, run `make update`
+and commit the regenerated files with the script.
 
-Run the tests (the project's own unit tests, then `signoff run` on each configuration in
-signoff/, the pending list and each bench's CPU time):
+## Layout
 
-    make test
+layout/array.py draws the bitcell at the sizes of spice/bitcell.sp with klayout.db, places it 16
+by 16 with mirroring so that neighbours share contacts and wells, and adds the dummy ring and the
+substrate and well ties. BL and BLB of each column, each WL, VDD, VNW and VSS are labelled on metal
+at the array's edge. signoff/array.toml judges its DRC, LVS and extraction, and the bitline
+capacitance of the extracted array. layout/plot.py draws the pictures in doc/ from the built GDS.
+Only the array is drawn. The column and row circuits are simulated as schematics with an
+estimated wire load of 0.1 fF/um.
 
-One bench at one corner while designing: `make sim BENCH=read_snm CORNER=sf`. After a change to
-spice/make_array.py, spice/make_badlane.py or benches/make_benches.py, run `make update` and
-commit the regenerated files with the script.
+![array](doc/array_layout.png)
 
 ## Layout of the project
 
@@ -93,4 +119,6 @@ commit the regenerated files with the script.
 | benches/ | ngspice testbenches, the deck writer and the waveform measurements |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | unit tests, their inputs in tests/cases/, planted faults in tests/faults/ |
-| doc/ | yield budget, design review, design failures |
+| layout/ | the array drawing, its pictures and the rule script |
+| sweeps/ | the configuration of the runs outside CI |
+| doc/ | yield budget, design review, design failures, crossings, ripple sweep, extended run |
