@@ -12,8 +12,15 @@ VDD VDD 0 {vdd}
 * their charge injection belongs to the column and not to the amplifier.
 VPCH pch_in 0 pulse(0 {vdd} 0.2n 100p 100p 5n 10n)
 XPCHBUF PCH_B pch_in VDD 0 sg13g2_buf_2
-VBL bl_level 0 dc {vdd}
-VBLB blb_level 0 dc {vdd}
+VBL bl_supply 0 dc {vdd}
+VBLB blb_supply 0 dc {vdd}
+
+* Each lower level is set by a drop below VDD rather than by its own value, because alter takes
+* six significant digits and 1.2 V would then move in 10 uV steps.
+VBLDROP bl_supply bl_level dc 0
+VBLBDROP blb_supply blb_level dc 0
+
+* precharge switches
 XPBL BL PCH_B bl_level VDD sg13_lv_pmos w=0.5u l=0.13u mm_ok=0
 XPBLB BLB PCH_B blb_level VDD sg13_lv_pmos w=0.5u l=0.13u mm_ok=0
 
@@ -67,14 +74,14 @@ dowhile runs < 11
 
   * precharge the higher line to VDD and the other one lower by the input
   if input > 0
-    let bl_level = supply
-    let blb_level = supply - input
+    let bl_drop = 0
+    let blb_drop = input
   else
-    let bl_level = supply + input
-    let blb_level = supply
+    let bl_drop = -input
+    let blb_drop = 0
   end
-  alter vbl dc = $&bl_level
-  alter vblb dc = $&blb_level
+  alter vbldrop dc = $&bl_drop
+  alter vblbdrop dc = $&blb_drop
   tran 10p 4n
 
   * check the precharge levels and the latch rails before sense enable, and the rails at the end

@@ -189,39 +189,128 @@ Sense amplifier
 A column fails when the bitline split at sense enable is smaller than the sense amplifier's
 input offset. Its share of the yield target gives 4.5 sigma of the combined spread of split and
 offset, and the design aims at 5. The bitline_split row also asks that the split less 3.4 of its
-own sigma stays above 80 mV, and the architecture sets an offset sigma of 9 mV or less as the
-sizing aim, against the row's limit of 12 mV.
+own sigma stays above 80 mV. The architecture sets an offset sigma of 9 mV or less as the sizing
+aim, against the row's limit of 12 mV.
 
-The amplifier is a StrongARM latch with a NAND set-reset latch behind it. Its offset comes from
-the input pair and the cross-coupled pair. Each device's threshold was moved by 10 mV with a
-source in series with its gate, and the input offset found by the sense_offset bisection moved by
-the sensitivity below (tt, nominal models). Mobility, width and length were moved by one sigma
-each in the same way, and none moved the offset by more than 0.9 mV. Most of those moves are at
-the 0.3 mV step of the bisection, so they are given only as a bound.
+The amplifier is a StrongARM latch with a 26 fF MIM capacitor on each input drain. Two output
+inverters buffer its outputs into the set and reset drivers of a NAND set-reset latch, which
+drives Q through a buffer. The decision is taken while the input pair discharges the drain
+capacitors and the cross-coupled pairs take over, so only the devices up to the output inverters
+move the offset. The drain capacitors lengthen that integration. With them the threshold of a
+cross-coupled NMOS reaches the input at 1.07 times its own value at tt, and at 2.6 times without
+them (``python3 benches/offset_terms.py --amp COPY --device XMN1 --term threshold``, where COPY
+is spice/sense_amp.sp without XCD1 and XCD2, schematic). The input pair is at L = 0.3 um, so that
+its 2 nm length spread stays at 0.7%. A MIM capacitor was chosen over a MOS capacitor because a
+MOS capacitor of the same value draws gate current in standby.
 
-==========================  ==========  =======  ===========  ===========  ============
-Device                      W/L (um)    root WL  threshold    sensitivity  share (mV)
-                                                 sigma (mV)
-==========================  ==========  =======  ===========  ===========  ============
-input pair, each            6/0.3       1.34 um  2.91         1.0          2.9 to 3.0
-cross-coupled NMOS, each    4/0.4       1.26 um  3.08         1.4          4.2 to 4.4
-cross-coupled PMOS, each    1.2/0.3     0.60 um  3.67         0.17         0.6 to 0.7
-output inverter PMOS, each  0.6/0.25    0.39 um  5.68         0.05         0.2 to 0.4
-Offset sigma, estimate                                                     7.6
-==========================  ==========  =======  ===========  ===========  ============
+The sense_offset bench precharges both bitlines, each loaded with 37 fF, to levels that differ by
+the input, lets them float from 0.3 ns and fires SAE through a kit buffer loaded so that it rises
+as the sense timer drives it in the macro. It bisects the input over plus and minus 80 mV in 11
+runs, to within 0.3 mV. The sigma, mean and range of 30 fixed-seed samples below come from
+``signoff sim signoff/badlane.toml sense_offset --corner tt --samples 30 -j 3 --out
+build/work/sense/offset30_tt``, run once for each corner with its own folder. The resolve time
+(SAE to the falling StrongARM output) and the time from SAE to Q are nominal, with an 80 mV
+input, from the same command with ``--samples 0``. The estimate is the root sum of squares of
+the one-sigma terms further down. Every figure in the table is schematic.
 
-The cross-coupled NMOS is the largest term even though it is not the input. Without the 26 fF
-drain capacitors its sensitivity was 2.5, and the capacitors lengthen the integration phase
-until it is 1.4. The input pair is at L = 0.3 um, so that its 2 nm length spread stays below 1%.
-A MIM capacitor was chosen over a MOS capacitor because a MOS capacitor of the same value draws
-gate current in standby.
+======  ============  ==========  ===============  ========  =========  =======  ========
+Corner  Sigma of 30   Mean of 30  Range of 30      Estimate  Explained  Resolve  SAE to Q
+        samples (mV)  (mV)        (mV)             (mV)                 (ps)     (ps)
+======  ============  ==========  ===============  ========  =========  =======  ========
+tt      6.60          -1.49       -15.85 to 9.48   6.55      99%        302      676
+ss      5.98          -1.34       -13.97 to 9.80   5.84      98%        504      1079
+ff      7.95          -1.48       -18.36 to 10.42  7.87      99%        217      505
+sf      6.45          -1.35       -15.23 to 9.48   6.35      99%        418      887
+fs      6.84          -1.51       -16.48 to 9.17   6.76      99%        355      843
+======  ============  ==========  ===============  ========  =========  =======  ========
 
-The 30-sample run of sense_offset at tt gives 10.2 mV, 34% above the estimate of 7.6 mV at the
-same corner, and the other corners give 9.5 to 11.6 mV. The spread of a sigma taken from 30
-samples is about 13%, so the gap is real and its cause is not found yet. The sampled figure is the one the row judges. A trial with an 8/0.3 um input
-pair and 6/0.4 um cross-coupled NMOS lowered the sampled sigma at tt from 10.2 to 9.6 mV, at
-the cost of 35% more load on SAE and the bitlines and 20 ps of resolve time, and it was not kept.
-The 9 mV aim is therefore missed at every corner and is listed in signoff/pending.
+The 9 mV aim is met at every corner, and the worst corner is ff with 7.95 mV. The terms explain
+98% to 99% of the sampled sigma at the five corners, well inside the spread of about 13% of a
+sigma taken from 30 samples. The sum of single-term moves therefore accounts for the sampled
+offset. The mean of the 30 samples lies 1.3 to 1.5 mV below the nominal offset of 0 mV at every
+corner, within 1.3 times its own standard error of 1.2 mV, and the same seeds are drawn at every
+corner.
+
+benches/offset_terms.py finds the terms. It runs the same bench on nominal models, with the
+bisection extended to 19 runs, which resolves the offset to 1.2 uV, and with each run taken on
+to 5.2 ns so that an input very close to the offset still resolves. One device at a time is
+replaced by a copy of the kit's schematic subcircuit whose threshold (delvto), mobility factor
+(factuo), width or length is moved by plus and minus one sigma of the kit's mismatch model. Half
+the difference of the two offsets is the term. The MIM capacitors are scaled by their own sigma,
+1% over the root of the area in um2, which is 0.24% at 4.2 by 4.2 um. Each corner also runs all
+devices through the copies unmoved, and that offset must equal the kit's own within 0.02 mV. At
+every corner the two agreed to the printed digit. The table below comes from ``python3
+benches/offset_terms.py --corner tt --corner ff --corner ss --corner sf --corner fs -j 2 --out
+build/work/sense/terms5`` (schematic). It makes 238 bisections a corner and writes terms.csv in
+each corner's folder. You can limit a run to some devices or terms with ``--device`` and
+``--term``.
+
+============  =========  ===========  ========  ========  ========  ========  ========
+Devices       W/L (um)   Term         One       Shift at  Share at  Shift at  Share at
+                                      sigma     tt (mV)   tt        ff (mV)   ff
+============  =========  ===========  ========  ========  ========  ========  ========
+XMIN1, XMIN2  6/0.3      threshold    2.91 mV   2.912     19.79%    2.915     13.71%
+XMIN1, XMIN2  6/0.3      mobility     0.37%     -0.692    1.12%     -0.941    1.43%
+XMIN1, XMIN2  6/0.3      width        4 nm      -0.063    0.01%     -0.091    0.01%
+XMIN1, XMIN2  6/0.3      length       2 nm      0.710     1.18%     1.504     3.65%
+XMN1, XMN2    4/0.4      threshold    3.08 mV   3.306     25.51%    3.910     24.67%
+XMN1, XMN2    4/0.4      mobility     0.40%     -0.438    0.45%     -0.751    0.91%
+XMN1, XMN2    4/0.4      width        4 nm      -0.067    0.01%     -0.107    0.02%
+XMN1, XMN2    4/0.4      length       2 nm      0.123     0.03%     0.693     0.77%
+XMP1, XMP2    1.2/0.3    threshold    3.67 mV   -0.543    0.69%     -1.017    1.67%
+XMP1, XMP2    1.2/0.3    mobility     0.55%     0.164     0.06%     0.420     0.29%
+XMP1, XMP2    1.2/0.3    width        4 nm      -0.061    0.01%     -0.032    0.00%
+XMP1, XMP2    1.2/0.3    length       2 nm      -0.432    0.44%     -0.992    1.59%
+XMR1, XMR2    0.2/0.13   threshold    13.64 mV  0.025     0.00%     0.036     0.00%
+XMR1, XMR2    0.2/0.13   mobility     2.05%     -0.018    0.00%     -0.034    0.00%
+XMR1, XMR2    0.2/0.13   width        4 nm      0.205     0.10%     0.282     0.13%
+XMR1, XMR2    0.2/0.13   length       2 nm      0.108     0.03%     0.191     0.06%
+XMR3, XMR4    0.15/0.13  threshold    15.75 mV  0.000     0.00%     -0.002    0.00%
+XMR3, XMR4    0.15/0.13  mobility     2.36%     -0.002    0.00%     -0.002    0.00%
+XMR3, XMR4    0.15/0.13  width        4 nm      0.026     0.00%     0.040     0.00%
+XMR3, XMR4    0.15/0.13  length       2 nm      0.008     0.00%     0.016     0.00%
+XMB1N, XMB2N  0.15/0.13  threshold    27.93 mV  0.075     0.01%     0.309     0.15%
+XMB1N, XMB2N  0.15/0.13  mobility     3.58%     -0.009    0.00%     -0.057    0.01%
+XMB1N, XMB2N  0.15/0.13  width        4 nm      0.220     0.11%     0.397     0.25%
+XMB1N, XMB2N  0.15/0.13  length       2 nm      0.092     0.02%     0.138     0.03%
+XMB1P, XMB2P  0.6/0.25   threshold    5.68 mV   -0.205    0.10%     -0.308    0.15%
+XMB1P, XMB2P  0.6/0.25   mobility     0.85%     0.019     0.00%     0.038     0.00%
+XMB1P, XMB2P  0.6/0.25   width        4 nm      0.186     0.08%     0.300     0.14%
+XMB1P, XMB2P  0.6/0.25   length       2 nm      0.110     0.03%     0.191     0.06%
+XMB3N, XMB4N  0.3/0.13   threshold    19.75 mV  0.007     0.00%     0.013     0.00%
+XMB3N, XMB4N  0.3/0.13   mobility     2.53%     -0.001    0.00%     -0.002    0.00%
+XMB3N, XMB4N  0.3/0.13   width        4 nm      -0.006    0.00%     -0.009    0.00%
+XMB3N, XMB4N  0.3/0.13   length       2 nm      -0.003    0.00%     -0.005    0.00%
+XMB3P, XMB4P  0.3/0.25   threshold    8.03 mV   0.002     0.00%     0.001     0.00%
+XMB3P, XMB4P  0.3/0.25   mobility     1.20%     -0.001    0.00%     0.000     0.00%
+XMB3P, XMB4P  0.3/0.25   width        4 nm      -0.011    0.00%     -0.015    0.00%
+XMB3P, XMB4P  0.3/0.25   length       2 nm      -0.006    0.00%     -0.008    0.00%
+XCD1, XCD2    4.2/4.2    capacitance  0.24%     0.317     0.23%     0.414     0.28%
+all others               all four               0.000     0.00%     0.000     0.00%
+============  =========  ===========  ========  ========  ========  ========  ========
+
+Each row gives the term of the first device named. Its mirror moves the offset by the same amount
+with the opposite sign, to within 0.001 mV, and has the same share. The share is one device's
+part of the summed variance at that corner, so a pair gives twice its share. The other devices
+are the tail (XMTAIL), the NAND latch (XML1 to XML8) and the Q buffer (XMQN, XMQP). None of their
+terms moves the offset by 0.001 mV, because the tail is common to both sides and the others
+switch only after the decision.
+
+At tt the thresholds of the cross-coupled NMOS and of the input pair give 91% of the
+variance. At ff they give 77%, and the length terms of the input pair and of both
+cross-coupled pairs grow to 12%. The threshold of a cross-coupled NMOS reaches the input at
+0.91 times its own value at ss and at 1.27 times at ff, so it is the largest term at every corner
+but ss, although it is not the input.
+
+The committed sizes meet the aim at every corner, so no sizing change was tried. Note that the
+amplifier is over the architecture's stage budget for its resolve time at the slow corners. At ss
+it resolves in 504 ps and Q follows 1079 ps after SAE, against 0.25 ns for the StrongARM and
+0.60 ns with the set-reset latch and Q driver, and at sf the figures are 418 and 887 ps. The read
+access of the whole macro at ss is 1.84 ns with the extracted array and the other blocks on the
+schematic (``signoff sim sweeps/crossings.toml write_read --corner ss --out
+build/work/sense/wr_ss``). That is 0.04 ns over the 1.80 ns total of the access budget, and well
+inside the specification's 4.5 ns and its 3.5 ns stretch row. Larger devices in the input pair
+or the latch would lower the offset further but slow the resolve.
 
 Sense timer
 -----------

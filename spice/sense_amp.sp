@@ -3,7 +3,8 @@
 .subckt sense_amp BL BLB SAE Q VDD VSS
 
 * input pair
-* 1.8 um2 each for 2.9 mV of threshold sigma. Length 0.3 um keeps the 2 nm length spread at 0.7%.
+* 1.8 um2 each for 2.9 mV of threshold sigma, which reaches the input one for one. Length 0.3 um
+* keeps the 2 nm length spread at 0.7%, a term of 0.7 mV at tt and 1.5 mV at ff.
 XMIN1 drain_bl BL tail VSS sg13_lv_nmos w=6u l=0.3u
 XMIN2 drain_blb BLB tail VSS sg13_lv_nmos w=6u l=0.3u
 
@@ -13,19 +14,21 @@ XMTAIL tail SAE VSS VSS sg13_lv_nmos w=1.2u l=0.13u
 
 * drain capacitors
 * 26 fF on each input drain lengthens the integration, so the latch NMOS offset reaches the
-* input at 1.4 times its threshold instead of 2.5. MIM because a MOS capacitor of the same
+* input at 1.07 times its threshold at tt instead of 2.6. MIM because a MOS capacitor of the same
 * value draws about 5 nA of gate current at ff with the node at VDD in standby.
 XCD1 drain_bl VSS cap_cmim w=4.2u l=4.2u
 XCD2 drain_blb VSS cap_cmim w=4.2u l=4.2u
 
 * cross-coupled NMOS
-* Largest offset term after the input pair: 1.6 um2 for 3.1 mV. A longer device of the same
-* area is slower and no better, because its sensitivity rises with its capacitance.
+* Largest offset term but at ss, 1.6 um2 for 3.1 mV at the device and 3.3 mV at the input (tt).
+* A longer device of the same area is slower and no better, because its sensitivity rises with
+* its capacitance.
 XMN1 out_bl out_blb drain_bl VSS sg13_lv_nmos w=4u l=0.4u
 XMN2 out_blb out_bl drain_blb VSS sg13_lv_nmos w=4u l=0.4u
 
 * cross-coupled PMOS
-* Sensitivity 0.2 of its threshold. Length 0.3 um halves the length-spread term of a minimum device.
+* Sensitivity 0.15 of its threshold at tt. Length 0.3 um halves the length-spread term of a
+* minimum device.
 XMP1 out_bl out_blb VDD VDD sg13_lv_pmos w=1.2u l=0.3u
 XMP2 out_blb out_bl VDD VDD sg13_lv_pmos w=1.2u l=0.3u
 
