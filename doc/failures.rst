@@ -122,8 +122,12 @@ device (see the yield budget), under the 9 mV aim and the 12 mV limit. The 30-sa
 9.5 to 11.6 mV over the five corners, which meets the limit and misses the aim everywhere. The
 cross-coupled NMOS is the largest term. Without the drain capacitors its sensitivity was 2.5
 against 1.4 with them, and a trial with an 8/0.3 um input pair and 6/0.4 um cross-coupled NMOS
-gave 9.6 mV at tt for 35% more load on SAE and the bitlines. Neither was kept. Why the sampled
-sigma lies 34% above the estimate at tt is not found yet, and the aim stays on the pending list.
+gave 9.6 mV at tt for 35% more load on SAE and the bitlines. Neither was kept. The cause lay in
+the bench, which fed both inputs through 2 kohm, while a bitline floats at sense time. On
+precharged, floating inputs the same sizes give 6.0 to 7.9 mV over the five corners (30 samples,
+``signoff sim signoff/badlane.toml sense_offset --samples 30``, schematic), and the sum of every
+device's terms explains 98% to 99% of it (yield budget, Sense amplifier). The aim is met without
+a change of size.
 
 Bitline capacitance bench printed no figure
 -------------------------------------------
