@@ -23,7 +23,9 @@ HOLD_NS = 0.5
 RIPPLE_PP = 0.1
 RIPPLE_PERIOD_NS = 4.0
 RIPPLE_EDGE_NS = 0.2
-RIPPLE_STEP_NS = 1.0
+# Each read meets the ripple half a nanosecond later in its period than the one before. The six
+# reads then include the phases of the slowest access and of the smallest split in the ripple sweep.
+RIPPLE_STEP_NS = 0.5
 SUPPLY_OHMS = 2
 Q_WIRE = "10f"
 STEP = "10p"

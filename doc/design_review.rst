@@ -98,10 +98,11 @@ The table keeps each case, its fix and the test or run that covers it.
      - The supply ripple was locked to the clock. With a 4 ns ripple and an 8 ns clock
        every read met the ripple at the same phase.
      - major
-     - The checkerboard delays the ripple by a further 1 ns before each of its four
-       reads, so the reads cover the ripple's period. A finer phase sweep outside CI is
-       not built yet and is listed.
-     - checkerboard and read_access rows; the sweep in signoff/pending.
+     - A sweep outside CI moves the ripple against a write and its read in 0.5 ns
+       steps over its period at every corner. The checkerboard delays the ripple by a
+       further 0.5 ns before each of its six reads, so that they meet six phases, among
+       them the sweep's slowest access and smallest split.
+     - checkerboard and read_access rows; ``make ripple-sweep`` (doc/ripple_sweep.rst).
    * - 10
      - Nothing checked the write margin over mismatch, so a model sigma that is too small
        could report 8 sigma for a cell that has 4.

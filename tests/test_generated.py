@@ -61,8 +61,8 @@ class Pattern(unittest.TestCase):
                 else:
                     memory[row] = word
 
-    def test_ripple_covers_its_period(self):
-        print("pattern: the reads meet the ripple at four phases a nanosecond apart")
+    def test_ripple_phases(self):
+        print("pattern: the reads meet the ripple at six phases half a nanosecond apart")
         reads = [make_benches.edge_ns(cycle) for cycle, (operation, _, _)
                  in enumerate(make_benches.CHECKERBOARD) if operation == "read"]
         shifts = [edge - make_benches.PERIOD_NS / 2 for edge in reads]
@@ -71,11 +71,16 @@ class Pattern(unittest.TestCase):
         pairs = [(float(fields[i].rstrip("n")), fields[i + 1]) for i in range(0, len(fields), 2)]
         falls = [(first[0] + second[0]) / 2 for first, second in zip(pairs, pairs[1:])
                  if first[1].startswith("{vdd+") and second[1].startswith("{vdd-")]
-        phases = sorted(round(edge - max(fall for fall in falls if fall <= edge + 1e-6), 3)
-                        for edge in reads)
-        self.assertEqual(len(set(phase % make_benches.RIPPLE_PERIOD_NS for phase in phases)), 4)
-        gaps = sorted(set(phase % make_benches.RIPPLE_PERIOD_NS for phase in phases))
-        self.assertEqual([round(b - a, 3) for a, b in zip(gaps, gaps[1:])], [1.0, 1.0, 1.0])
+        phases = [round(edge - max(fall for fall in falls if fall <= edge + 1e-6), 3)
+                  for edge in reads]
+
+        # every read within one period of the last falling edge, so the ripple stays square
+        self.assertTrue(all(0 <= phase < make_benches.RIPPLE_PERIOD_NS for phase in phases))
+        self.assertEqual(sorted(phases), [0.0, 0.5, 1.0, 1.5, 3.0, 3.5])
+
+        # slowest access of the sweep: the edge on the falling ripple; smallest split: 3.5 ns after it
+        self.assertIn(0.0, phases)
+        self.assertIn(3.5, phases)
 
 
 if __name__ == "__main__":
