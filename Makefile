@@ -58,10 +58,20 @@ ripple-sweep: netlists layout
 	@echo "ripple sweep: write_read at $(RIPPLE_PHASES), table in build/ripple/spec/table.md"
 	$(SIGNOFF) sim sweeps/crossings.toml write_read --corner tt,ss,ff,sf,fs --at ripple_delay=$(RIPPLE_PHASES) -j $(JOBS) --out build/ripple
 
-# The full 16-word pattern on the extracted array at ss (about an hour on one core)
+# The full 16-word pattern on the extracted array at ss (about an hour on one core). The deck
+# prints a line every eight cycles to its log, and this target passes each one on as it comes.
+EXTENDED_LOG := build/extended/spec/extended/ss/run.log
 extended: netlists layout
-	@echo "extended run: 64 cycles at ss, figures in build/extended/spec/table.md"
-	$(SIGNOFF) sim sweeps/crossings.toml extended --corner ss -j 1 --out build/extended
+	@echo "extended run: 64 cycles at ss, about an hour on one core, figures in build/extended/spec/table.md"
+	@rm -rf build/extended
+	@$(SIGNOFF) sim sweeps/crossings.toml extended --corner ss -j 1 --out build/extended & pid=$$!; \
+	  seen=0; \
+	  while kill -0 $$pid 2>/dev/null; do \
+	    sleep 15; \
+	    count=$$(grep -s -c '^extended: ' $(EXTENDED_LOG) || true); \
+	    if [ "$${count:-0}" -gt $$seen ]; then grep '^extended: ' $(EXTENDED_LOG) | tail -n +$$((seen + 1)); seen=$$count; fi; \
+	  done; \
+	  wait $$pid
 
 # Project tests, then sign-off
 unit:

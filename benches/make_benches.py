@@ -75,6 +75,8 @@ for _inverse in (False, True):
     _order = range(WORDS - 1, -1, -1) if _inverse else range(WORDS)
     EXTENDED += [("write", row, _words[row]) for row in range(WORDS)]
     EXTENDED += [("read", row, _words[row]) for row in _order]
+# The extended run prints a line to its log every eight cycles
+EXTENDED_PROGRESS_CYCLES = 8
 POWER = []
 for _index in range(5):
     _row = (5 * _index) % WORDS
@@ -212,9 +214,16 @@ def storage_vectors(rows=(0, WORDS - 1)):
     return list(expected_storage(rows))
 
 
-def control_block(stop_ns, vectors, data_file):
-    lines = [".control", f"tran {STEP} {stop_ns:g}n", "linearize", "set wr_singlescale",
-             "set wr_vecnames", "option numdgt=5"]
+def control_block(stop_ns, vectors, data_file, progress=()):
+    """The transient, then the saved vectors written out. Each (time_ns, text) in progress pauses
+    the transient at that time, prints the text to the run's log and resumes, so that a long run
+    reports how far it has come."""
+    lines = [".control"]
+    lines += [f"stop when time = {time_ns:g}n" for time_ns, _ in progress]
+    lines.append(f"tran {STEP} {stop_ns:g}n")
+    for _, text in progress:
+        lines += [f"echo \"{text}\"", "resume"]
+    lines += ["linearize", "set wr_singlescale", "set wr_vecnames", "option numdgt=5"]
     chunk = 40
     for start in range(0, len(vectors), chunk):
         part = " ".join(vectors[start:start + chunk])
@@ -310,7 +319,9 @@ def extended(vdd_value=1.2):
     lines += ["", "* macro", f"Xmacro {macro_pins} VDD 0 badlane", ""]
     lines += initial_state(vdd_value)
     lines += ["", ".save " + " ".join(vectors), ""]
-    lines += control_block(stop, vectors, "pattern")
+    progress = [(edge_ns(cycle), f"extended: {cycle} of {len(pattern)} cycles simulated")
+                for cycle in range(EXTENDED_PROGRESS_CYCLES, len(pattern), EXTENDED_PROGRESS_CYCLES)]
+    lines += control_block(stop, vectors, "pattern", progress)
     lines += [".end", ""]
     return "\n".join(lines)
 

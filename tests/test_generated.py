@@ -83,5 +83,39 @@ class Pattern(unittest.TestCase):
         self.assertIn(3.5, phases)
 
 
+class Progress(unittest.TestCase):
+    def test_extended_deck_pauses_every_eight_cycles(self):
+        print("deck: the extended run pauses at cycles 8 to 56 and resumes after each report")
+        deck = make_benches.extended().splitlines()
+        stops = [line for line in deck if line.startswith("stop when time = ")]
+        expected = [f"stop when time = {make_benches.edge_ns(cycle):g}n" for cycle in range(8, 64, 8)]
+        self.assertEqual(stops, expected)
+        reports = [index for index, line in enumerate(deck) if line.startswith('echo "extended: ')]
+        self.assertEqual(len(reports), 7)
+        self.assertTrue(all(deck[index + 1] == "resume" for index in reports))
+        self.assertIn("8 of 64 cycles", deck[reports[0]])
+        self.assertIn("56 of 64 cycles", deck[reports[-1]])
+
+    def test_paused_transient_reports_and_finishes(self):
+        print("ngspice: a transient paused twice prints both reports in order and runs to its end")
+        import subprocess
+        import tempfile
+        control = make_benches.control_block(60, ["v(b)"], "wave",
+                                             [(20, "progress: 20 ns"), (40, "progress: 40 ns")])
+        deck = ["paused RC", "V1 a 0 pwl(0 0 1n 1)", "R1 a b 10k", "C1 b 0 1p", *control, ".end", ""]
+        with tempfile.TemporaryDirectory() as folder:
+            path = pathlib.Path(folder) / "run.sp"
+            path.write_text("\n".join(deck))
+            run = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True,
+                                 text=True, timeout=120)
+            lines = (pathlib.Path(folder) / "wave0").read_text().split("\n")
+        reports = [line for line in run.stdout.splitlines() if line.startswith("progress:")]
+        self.assertEqual(reports, ["progress: 20 ns", "progress: 40 ns"])
+        rows = [[float(field) for field in line.split()] for line in lines[1:] if line.strip()]
+        # the written waveform reaches the end, and the RC node has settled to 1 - exp(-59/10)
+        self.assertAlmostEqual(rows[-1][0], 60e-9, delta=1e-12)
+        self.assertAlmostEqual(rows[-1][1], 0.9973, delta=0.002)
+
+
 if __name__ == "__main__":
     unittest.main(verbosity=2)

@@ -95,7 +95,9 @@ listed in signoff/pending.
 | `make ripple-sweep` | a write and its read at eight phases of the supply ripple, five corners (doc/ripple_sweep.rst) | about an hour on 4 cores |
 | `make extended` | the full 16-word pattern on the extracted array at ss (doc/extended_run.rst) | about an hour on one core |
 
-The long jobs print each run as it ends, and `signoff run` prints each check as it ends. After a
+The long jobs print each run as it ends, and `signoff run` prints each check as it ends. The
+extended run is a single transient, so its deck also prints a line to its log every eight of its
+64 cycles, and `make extended` passes each line on as it comes. After a
 change to spice/make_array.py, spice/make_badlane.py or benches/make_benches.py, run `make update`
 and commit the regenerated files with the script.
 
