@@ -42,7 +42,7 @@ checkerboard: netlists
 sim: netlists
 	$(SIGNOFF) sim signoff/badlane.toml $(BENCH) --corner $(CORNER)
 
-# Runs outside CI, recorded in doc/crossings.rst and doc/extended_run.rst
+# Runs outside CI, recorded in doc/crossings.rst and doc/ripple_sweep.rst
 JOBS ?= 4
 CROSSINGS := ss_hot,ff_low,ff_cold,sf_cold,fs_cold,sf_high,fs_high,ss_bcs,ff_wcs
 CROSSING_BENCHES := read_snm write_margin sense_offset bitline_split write_read
@@ -58,11 +58,11 @@ ripple-sweep: netlists layout
 	@echo "ripple sweep: write_read at $(RIPPLE_PHASES), table in build/ripple/spec/table.md"
 	$(SIGNOFF) sim sweeps/crossings.toml write_read --corner tt,ss,ff,sf,fs --at ripple_delay=$(RIPPLE_PHASES) -j $(JOBS) --out build/ripple
 
-# The full 16-word pattern on the extracted array at ss (about an hour on one core). The deck
+# The full 16-word pattern on the extracted array at ss (about five hours on one core). The deck
 # prints a line every eight cycles to its log, and this target passes each one on as it comes.
 EXTENDED_LOG := build/extended/spec/extended/ss/run.log
 extended: netlists layout
-	@echo "extended run: 64 cycles at ss, about an hour on one core, figures in build/extended/spec/table.md"
+	@echo "extended run: 64 cycles at ss, about five hours on one core, figures in build/extended/spec/table.md"
 	@rm -rf build/extended
 	@$(SIGNOFF) sim sweeps/crossings.toml extended --corner ss -j 1 --out build/extended & pid=$$!; \
 	  seen=0; \

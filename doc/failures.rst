@@ -213,3 +213,13 @@ so does spice3 gmin stepping (``gminsteps=10``), and the operating point falls b
 transient start. Spice3 gmin stepping also crawled at ff_low. The decks keep dynamic gmin
 stepping, which finds the operating point at all five corners of the specification in under a
 minute, and the ff_low figures in doc/crossings.rst come from the deck with ``gminsteps=0``.
+
+Extended run far longer than planned
+------------------------------------
+
+The full 16-word pattern, 64 cycles and 516 ns at ss on the extracted array, was planned at
+about an hour on one core and given a limit of 150 minutes. Its first 8 cycles took 37 minutes
+(``make extended``, commit ed20f21, which prints a line every eight cycles), so the whole run
+needs about five hours. The transient solves the flat extracted array with its wire capacitors
+at a time step of at most 10 ps. The limit of the bench is now 360 minutes. No run of the whole
+pattern has ended yet, and it stands in signoff/pending until one does.

@@ -93,7 +93,7 @@ listed in signoff/pending.
 | `make test` | the unit tests, the rules, `signoff run` on each configuration in signoff/, the pending list and each bench's CPU time | about 30 minutes on 8 cores |
 | `make crossings` | each block's shortest bench at the crossings of the ranges (doc/crossings.rst) | about 30 minutes on 4 cores |
 | `make ripple-sweep` | a write and its read at eight phases of the supply ripple, five corners (doc/ripple_sweep.rst) | about an hour on 4 cores |
-| `make extended` | the full 16-word pattern on the extracted array at ss (doc/extended_run.rst) | about an hour on one core |
+| `make extended` | the full 16-word pattern on the extracted array at ss; no run has ended yet (signoff/pending) | about five hours on one core |
 
 The long jobs print each run as it ends, and `signoff run` prints each check as it ends. The
 extended run is a single transient, so its deck also prints a line to its log every eight of its
@@ -123,4 +123,4 @@ estimated wire load of 0.1 fF/um.
 | tests/ | unit tests, their inputs in tests/cases/, planted faults in tests/faults/ |
 | layout/ | the array drawing, its pictures and the rule script |
 | sweeps/ | the configuration of the runs outside CI |
-| doc/ | yield budget, design review, design failures, crossings, ripple sweep, extended run |
+| doc/ | yield budget, design review, design failures, crossings, ripple sweep |
