@@ -471,6 +471,7 @@ def bitline_split(vdd_value=1.2):
     for bit in range(BITS):
         lines.append(f"Xcw_bl{bit} bl{bit} 0 cparasitic c={make_badlane.bitline_ff('bl')}")
         lines.append(f"Xcw_blb{bit} blb{bit} 0 cparasitic c={make_badlane.bitline_ff('blb')}")
+        lines.append(f"Xcw_pair{bit} bl{bit} blb{bit} cparasitic c={make_badlane.bitline_pair_ff()}")
     for row in range(WORDS):
         lines.append(f"Xcw_wl{row} wl{row} 0 cparasitic c={make_badlane.wordline_ff()}")
     for net in ("pch_b", "wde", "sae"):

@@ -67,8 +67,10 @@ The table keeps each case, its fix and the test or run that covers it.
        amplifiers, after one idle clock cycle so that the timer starts as in a running
        macro.
      - bitline_split row. The checkerboard prints its smallest split at SAE, and the
-       yield budget compares it with the bench's nominal at each corner; the comparison is
-       made from named runs and is not yet a gate of the sign-off run.
+       split_agreement goal of each corner holds it to 0.9 to 1.1 times the bench's nominal
+       in every sign-off run. The bench places the drawn wire between BL and BLB as the
+       extracted array does (Split bench blind to the wire between BL and BLB, in the design
+       failures).
    * - 6
      - The mismatch allowance was too thin and its sigma too small. A 2.5 sigma guard
        fails a 30-sample minimum one run in six, the sigma used the threshold term alone,

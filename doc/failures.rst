@@ -223,3 +223,22 @@ about an hour on one core and given a limit of 150 minutes. Its first 8 cycles t
 needs about five hours. The transient solves the flat extracted array with its wire capacitors
 at a time step of at most 10 ps. The limit of the bench is now 360 minutes. No run of the whole
 pattern has ended yet, and it stands in signoff/pending until one does.
+
+Split bench blind to the wire between BL and BLB
+------------------------------------------------
+
+The first sign-off run with the extracted array in the checkerboard (the CI run of commit
+d9d05e4) failed all five split agreement goals. The checkerboard's smallest split was 10% to 19%
+below the bitline_split bench's nominal: 255.5 against 306.4 mV at tt, 232.3 against 258.4 at
+ss, 297.8 against 367.6 at ff, 213.5 against 260.5 at sf and 261.7 against 312.1 at fs. Each
+column's split at each read of that run's tt waveforms, taken with a one-off script that is not
+kept, showed no change along the wordline, only between columns that read a 0 and a 1, and reads
+with 229 ps from the wordline's 50% point to SAE still split no more than 285 mV. The
+extracted array puts 4.185 fF of wire between BL and BLB of every column, where the two run side
+by side on Metal2. When one line falls during a read, it pulls its floating partner down through
+that capacitor. The bench had given each line its whole wire, as measured by the bitline_cap
+bench with the other line held, to ground. It now places 4.19 fF between the two lines and the
+rest of each wire to ground. Its nominal split fell to 268.8 mV at tt, 225.5 at ss, 324.5 at ff,
+228.5 at sf and 273.9 at fs (``signoff sim signoff/badlane.toml bitline_split --corner
+tt,ss,ff,sf,fs --samples 0``, schematic with the drawn array's wire as capacitors), which puts the
+checkerboard of the same commit's circuit at 0.92 to 1.03 times the bench.

@@ -19,6 +19,11 @@ LATCH_SPAN_UM = 80.0
 # array's line capacitance less the schematic array's, both from the bitline_cap bench at tt.
 ARRAY_BITLINE_WIRE_FF = {"bl": 17.36, "blb": 14.98}
 ARRAY_WORDLINE_WIRE_FF = 23.84
+# Part of each line's wire lies between BL and BLB of the same column, where they run side by
+# side on Metal2: 4.185 fF in every column of the extracted array netlist that signoff run
+# signoff/array.toml writes. A line falling during a read pulls its floating partner down through
+# it, so the benches place it between the two lines and the rest of the wire to ground.
+ARRAY_BITLINE_PAIR_FF = 4.19
 
 
 def wire_ff(length_um):
@@ -30,7 +35,15 @@ def column_wire_ff():
 
 
 def bitline_ff(line="bl"):
-    return f"{ARRAY_BITLINE_WIRE_FF[line] + COLUMN_CIRCUIT_UM * WIRE_FF_PER_UM:.2f}f"
+    """A line's wire to ground: the drawn array's less the part to its partner, and the column
+    circuits' estimated wire."""
+    wire = ARRAY_BITLINE_WIRE_FF[line] - ARRAY_BITLINE_PAIR_FF + COLUMN_CIRCUIT_UM * WIRE_FF_PER_UM
+    return f"{wire:.2f}f"
+
+
+def bitline_pair_ff():
+    """The drawn array's wire between BL and BLB of one column."""
+    return f"{ARRAY_BITLINE_PAIR_FF:.2f}f"
 
 
 def wordline_ff():
