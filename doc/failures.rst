@@ -240,5 +240,6 @@ that capacitor. The bench had given each line its whole wire, as measured by the
 bench with the other line held, to ground. It now places 4.19 fF between the two lines and the
 rest of each wire to ground. Its nominal split fell to 268.8 mV at tt, 225.5 at ss, 324.5 at ff,
 228.5 at sf and 273.9 at fs (``signoff sim signoff/badlane.toml bitline_split --corner
-tt,ss,ff,sf,fs --samples 0``, schematic with the drawn array's wire as capacitors), which puts the
-checkerboard of the same commit's circuit at 0.92 to 1.03 times the bench.
+tt,ss,ff,sf,fs --samples 0``, schematic with the drawn array's wire as capacitors). The CI run of
+commit 0027283 then put the checkerboard at 0.918 to 1.030 times the bench, and all five goals
+passed.

@@ -5,7 +5,9 @@ The Badlane bitcell is a 6T cell whose device sizes follow from a yield target o
 whole macro at the worst corner. Pelgrom's law (Inside the Analog / Custom IC Flow, section 1)
 turns each device's area into a mismatch sigma, and the sensitivity of each margin to each device
 turns those into a margin sigma for one cell. The margins are then held clear of both the failure
-point and the specification's limit. Every figure on this page is schematic.
+point and the specification's limit. Every figure on this page is schematic, but for the whole
+macro's figures in the last two sections, which simulate the extracted array with every other
+block on the schematic.
 
 Yield split
 -----------
@@ -306,45 +308,75 @@ The committed sizes meet the aim at every corner, so no sizing change was tried.
 amplifier is over the architecture's stage budget for its resolve time at the slow corners. At ss
 it resolves in 504 ps and Q follows 1079 ps after SAE, against 0.25 ns for the StrongARM and
 0.60 ns with the set-reset latch and Q driver, and at sf the figures are 418 and 887 ps. The read
-access of the whole macro at ss is 1.84 ns with the extracted array and the other blocks on the
-schematic (``signoff sim sweeps/crossings.toml write_read --corner ss --out
-build/work/sense/wr_ss``). That is 0.04 ns over the 1.80 ns total of the access budget, and well
-inside the specification's 4.5 ns and its 3.5 ns stretch row. Larger devices in the input pair
+access of the whole macro at ss is 1.84 ns for a write and its read on a quiet phase of the ripple
+(``signoff sim sweeps/crossings.toml write_read --corner ss --out build/work/sense/wr_ss``), and
+2.25 ns for the slowest read of the checkerboard (CI run of commit 0027283), both with the
+extracted array and the other blocks on the schematic. That is 0.04 and 0.45 ns over the 1.80 ns
+total of the access budget, and inside the specification's 4.5 ns and its 3.5 ns stretch row. Larger devices in the input pair
 or the latch would lower the offset further but slow the resolve.
 
 Sense timer
 -----------
 
-The timer delays the clock by four stages, each of which pulls down through three minimum NMOS
-in series. Its delay then follows the NMOS across the corners, as the cell's read current does.
-SAE is the AND of the clock, the delayed clock and RD. The architecture asked for a nominal split
-of 120 to 150 mV at sf. That timing would put SAE within about 50 ps of the wordline's 50% point
-at ff, which is less than the spread between the timer and the row path over the corners, so
-four stages were kept (see Sense enable far too late in the design failures). Access is still
-well inside its budget.
+The timer delays the clock by six stages, each of which pulls down through three minimum NMOS in
+series, so that its delay follows the NMOS across the corners, as the cell's read current does.
+SAE is the AND of the clock, the delayed clock and RD. The count must be even, so that the delayed
+clock keeps the clock's phase. The architecture asks for a nominal split of at least 120 mV at sf
+on the whole macro, and for SAE to stay behind the wordline's 50% point at ff by more than the
+spread between the timer and the row path over the corners. Four stages met both on the wire
+estimate, and six were needed once the array was drawn (Drawn array loads far above the wire
+estimate, in the design failures).
 
-The table compares the bitline_split bench with the whole macro at each corner, all schematic.
-The bench's nominal comes from ``signoff sim signoff/badlane.toml bitline_split --samples 0``.
-The checkerboard figure is the smallest split of its four reads on the rippled supply, on all 16
-columns, and the 30-sample figures come from the same sign-off run
-(``signoff run signoff/badlane.toml``).
+The figures below come from the CI run of commit 0027283 (``signoff run signoff/badlane.toml``),
+whose checkerboard and bitline_split runs stay in build/signoff/badlane/spec/. The checkerboard
+simulates the extracted array with every other block on the schematic. The bitline_split bench is
+a reduced macro on the schematic, with the drawn array's wire as capacitors, and it places the
+part of the wire that lies between BL and BLB between the two lines.
 
-======  =============  ============  =====  =====  =====  =====  ============  ======
-Corner  Bench nominal  Checkerboard  Apart  Mean   Sigma  Min    Offset sigma  Margin
-======  =============  ============  =====  =====  =====  =====  ============  ======
-tt      223.5          211.1         5.5%   228.7  29.2   168.5  10.16         7.4
-ss      197.0          185.4         5.9%   204.4  34.4   140.3  9.45          5.7
-ff      270.8          255.7         5.6%   273.6  27.1   216.8  11.62         9.3
-sf      195.5          183.4         6.2%   200.7  28.4   144.6  9.75          6.7
-fs      237.2          224.9         5.2%   242.4  30.9   177.8  10.53         7.4
-======  =============  ============  =====  =====  =====  =====  ============  ======
+The window from the wordline's 50% point to SAE and the delay from the clock edge to that point
+were taken for each of the checkerboard's six reads from that run's waveforms, by a one-off script
+that is not kept. Scaled by the ratio of the row delay at ff to the row delay at the corner, the
+window of one read spreads over the five corners by 9 to 26 ps, depending on the read. The window
+at ff, the smallest, is 142 to 164 ps on the same reads, so SAE stays behind the wordline there by
+more than five times the spread. The checkerboard's own rows give, over all reads, the shortest
+window at each corner and the slowest row delay, which comes from a write cycle at every corner:
 
-All figures are in mV but the margin. The checkerboard column is its smallest split, and mean,
-sigma and min are those of the 30 samples. The margin, in sigma, is the mean split over the root
-sum of squares of the split sigma and the offset sigma. The smallest is 5.7 sigma at ss, against
-the 5 sigma aim, and there the split less 3.4 of its sigma is 87.5 mV, against 80 mV. The
-checkerboard's split lies 5.2% to 6.2% below the bench's nominal at every corner, inside the 10%
-that the design review asks for. Most of that gap is the supply ripple, which the bench leaves out.
-With the supply 50 mV high the timer fires sooner after the wordline than the bitlines speed up,
-and at tt the checkerboard's window from the wordline's 50% point to SAE is 89 ps on its
-high-supply reads against 102 ps in the bench.
+======  ==============  ============  ============  =============  ===========
+Corner  Shortest        Slowest row   Checkerboard  Bench          Checkerboard
+        window (ps)     delay (ps)    split (mV)    nominal (mV)   over bench
+======  ==============  ============  ============  =============  ===========
+tt      184.1           550.4         255.5         268.8          0.951
+ss      295.1           885.9         232.3         225.5          1.030
+ff      142.0           396.1         297.8         324.5          0.918
+sf      245.1           707.6         213.5         228.5          0.934
+fs      240.7           711.4         261.7         273.9          0.956
+======  ==============  ============  ============  =============  ===========
+
+The checkerboard column is the smallest split of its six reads on the rippled supply, over all 16
+columns, and it comes at sf to 213.5 mV against the 120 mV that the timer is set for there. The
+last column is the split_agreement goal of each corner, which must lie between 0.9 and 1.1. The
+smallest split of each corner comes from the read that meets the ripple 3.5 ns after it steps
+down (see the ripple phase sweep), and the other reads lie 6% to 8% higher at tt. The row delay
+at ss and at sf and fs is above the 700 ps that the architecture gives the clock buffer, WLEN,
+row gate and driver, and the wordline_delay stretch row prints it. Read access stays inside its
+limit and its stretch row.
+
+The margin of a column compares the 30-sample split of the bitline_split bench with the sense
+offset of the same run:
+
+======  =====  =====  =====  ============  ======  ===========
+Corner  Mean   Sigma  Min    Offset sigma  Margin  Mean less
+                                                   3.4 sigma
+======  =====  =====  =====  ============  ======  ===========
+tt      274.3  16.3   233.8  6.60          15.6    219.1
+ss      233.0  19.6   184.2  5.98          11.4    166.5
+ff      328.6  14.4   294.8  7.95          20.0    279.8
+sf      234.3  16.4   193.7  6.45          13.3    178.6
+fs      279.9  17.1   237.2  6.84          15.2    221.7
+======  =====  =====  =====  ============  ======  ===========
+
+All figures are in mV but the margin, which is in sigma: the mean split over the root sum of
+squares of the split sigma and the offset sigma. The smallest margin is 11.4 sigma at ss, against
+the 5 sigma aim, and there the split less 3.4 of its sigma is 166.5 mV, against 80 mV. The split's
+sigma is 4.4% to 8.4% of its mean at the five corners, where the four-stage timer on the wire
+estimate gave 10% to 17% (the first sign-off run of the whole macro, commit a879801).

@@ -33,31 +33,40 @@ to VNW at VDD.
 
 ## Results
 
-Every figure below is schematic: transistor netlists with estimated wire loads, as no layout is
-drawn yet. The figures come from `signoff run signoff/badlane.toml` (report in
-build/signoff/badlane/report.json, corner tables in build/signoff/badlane/spec/), run on this
-configuration. Mismatch rows take 30 fixed-seed samples at each corner. The specification asks for
-the access time and the checkerboard on the extracted array, so those rows are met only on the
-schematic so far, and the layout stands in signoff/pending.
+The figures below come from the CI run of commit 0027283, whose `signoff run
+signoff/badlane.toml` ended SIGNOFF OPEN with only the parts listed in signoff/pending open, and
+whose `signoff run signoff/array.toml` ended SIGNOFF PASS (reports in build/signoff/NAME/report.json,
+corner tables in build/signoff/NAME/spec/). Mismatch rows take 30 fixed-seed samples at each
+corner. The netlist column says what was simulated. "extracted array" means the array and its ring
+as extracted from the drawn layout, with every other block on the schematic; the sign-off command
+prints these rows as met on the schematic, because the column and row circuits are not drawn.
+"schematic" means transistor netlists alone, and the bitline_split bench adds the drawn array's
+wire as capacitors.
 
-| figure | limit | tt | worst | bench |
-|---|---|---|---|---|
-| read access, clock edge to last Q (ns) | at most 4.5 | 1.28 | 2.06 at ss | checkerboard |
-| bit errors, checkerboard on the rippled supply | 0 | 0 | 0 at every corner | checkerboard |
-| bitline split at SAE, smallest of the pattern (mV) | none | 211 | 183 at sf | checkerboard |
-| wordline below 10% before precharge turns on (ps) | at least 0 | 243 | 172 at ff | checkerboard |
-| supply power, 125 MHz, reads and writes alternating (mW) | at most 0.8 | 0.309 | tt only | power |
-| standby leakage at ff, 1.32 V, 85 C (nA a bit) | at most 4 | ff only | 3.59 at ff | leakage |
-| read static noise margin, least of 30 samples (mV) | at least 90 | 194 | 138 at ff | read_snm |
-| write margin, nominal (mV) | at least 150 | 440 | 316 at ss | write_margin |
-| write margin, least of 30 samples (mV) | at least 150 | 393 | 267 at ss | write_margin |
-| bitline split at SAE, least of 30 samples (mV) | at least 80 | 169 | 140 at ss | bitline_split |
-| sense offset sigma, 30 samples (mV) | at most 12 | 10.2 | 11.6 at ff | sense_offset |
+| figure | limit | tt | worst | netlist | bench |
+|---|---|---|---|---|---|
+| read access, clock edge to last Q (ns) | at most 4.5, stretch 3.5 | 1.43 | 2.25 at ss | extracted array | checkerboard |
+| bit errors, checkerboard on the rippled supply, every row read twice | 0 | 0 | 0 at every corner | extracted array | checkerboard |
+| bitline split at SAE, smallest of the pattern (mV) | at least 120 at sf | 255.5 | 213.5 at sf | extracted array | checkerboard |
+| checkerboard split over the bench's nominal | 0.9 to 1.1 | 0.951 | 0.918 at ff | both | checkerboard, bitline_split |
+| SAE after the wordline's 50% point, shortest window (ps) | at least 0 | 184 | 142 at ff | extracted array | checkerboard |
+| wordline below 10% before precharge turns on (ps) | at least 0 | 242 | 168 at ff | extracted array | checkerboard |
+| clock edge to the wordline's 50% point, slowest row (ps) | stretch, at most 700 | 550 | 886 at ss, missed at ss, sf and fs | extracted array | checkerboard |
+| supply power, 125 MHz, reads and writes alternating (mW) | at most 0.8 | 0.359 | tt only | extracted array | power |
+| standby leakage at ff, 1.32 V, 85 C (nA a bit) | at most 4 | ff only | 3.81 at ff | extracted array | leakage |
+| bitline capacitance (fF) | at most 25 | 20.55 | 20.69 at ss | extracted array alone | bitline_cap |
+| read static noise margin, least of 30 samples (mV) | at least 90 | 193.6 | 137.7 at ff | schematic | read_snm |
+| write margin, nominal (mV) | at least 150 | 440 | 316 at ss | schematic | write_margin |
+| write margin, least of 30 samples (mV) | at least 150 | 392.7 | 267.1 at ss | schematic | write_margin |
+| bitline split at SAE, least of 30 samples (mV) | at least 80 | 233.8 | 184.2 at ss | schematic | bitline_split |
+| sense offset sigma, 30 samples (mV) | at most 12 | 6.60 | 7.95 at ff | schematic | sense_offset |
 
 The corners are tt (1.2 V, 27 C), ss (1.08 V, 0 C), ff (1.32 V, 85 C), sf and fs (1.08 V, 85 C).
-The yield budget (doc/yield_budget.rst) compares the bitline split with the sense offset at each
-corner. Still open are the layout and extraction, the timed model, the self-test controller and
-its flow, and the aims listed in signoff/pending.
+The array.toml run judges the bitline capacitance at tt, ss and ff only. The yield budget
+(doc/yield_budget.rst) compares the bitline split with the sense offset at each corner, and
+doc/crossings.rst and doc/ripple_sweep.rst hold the runs outside CI. Still open are the timed
+model, the self-test controller and its flow, the datasheet and the extended run, as
+signoff/pending lists them.
 
 ## Pins
 
