@@ -103,6 +103,8 @@ if $c_bl8 > cap
 end
 echo "cap_ff = $&cap"
 echo "wordline_cap_ff = $c_wl0"
+* CPU time of the run, which CI prints for each bench
+rusage time
 quit 0
 .endc
 .end

@@ -48,5 +48,7 @@ if start > $rail
 else
   echo "q is not at the rail with qb forced low, no curve written"
 end
+* CPU time of the run, which CI prints for each bench
+rusage time
 .endc
 .end

@@ -169,5 +169,7 @@ if broken = 0 and resolve > 0 and sense_to_q > 0
 else
   echo "no offset: decision did not flip inside the range, a latch node was not at a rail or a line lost its level"
 end
+* CPU time of the run, which CI prints for each bench
+rusage time
 .endc
 .end

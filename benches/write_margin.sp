@@ -36,5 +36,7 @@ end
 meas tran vflip find v(bl) at=tflip
 let margin = vflip*1e3
 echo "margin_mv = $&margin"
+* CPU time of the run, which CI prints for each bench
+rusage time
 .endc
 .end
