@@ -100,6 +100,14 @@ class CrossingTest(unittest.TestCase):
         self.assertEqual(waveforms.crossings(time, values, VDD / 2, rising=False).size, 0)
 
 
+def late_wordline(pattern, row, rise_ns):
+    """Move the rise of one row's wordline to rise_ns after the clock edge in each of its cycles."""
+    half = plan.PERIOD_NS / 2 * NS
+    pattern.waves[f"v(xmacro.wl{row})"] = sum(
+        ramp(pattern.time, edge + rise_ns * NS, edge + half + 0.3 * NS, 0, VDD)
+        for edge, cycle in zip(pattern.edges, plan.CHECKERBOARD) if cycle[1] == row)
+
+
 class CheckerboardTest(unittest.TestCase):
     def test_clean_pattern(self):
         print("checkerboard: clean pattern with a 1.0 ns access")
@@ -113,12 +121,9 @@ class CheckerboardTest(unittest.TestCase):
         print("checkerboard: the slowest wordline sets the delay, whichever row it is")
         self.assertAlmostEqual(waveforms.checkerboard(Pattern().waves, VDD, plan.CHECKERBOARD)
                                ["wl_delay_ps"], 400, delta=5)
-        half = plan.PERIOD_NS / 2 * NS
-        for slow, fast in ((0, 15), (15, 0)):
+        for slow in (0, 15):
             pattern = Pattern()
-            pattern.waves[f"v(xmacro.wl{slow})"] = sum(
-                ramp(pattern.time, edge + 0.9 * NS, edge + half + 0.3 * NS, 0, VDD)
-                for edge, cycle in zip(pattern.edges, plan.CHECKERBOARD) if cycle[1] == slow)
+            late_wordline(pattern, slow, 0.9)
             figures = waveforms.checkerboard(pattern.waves, VDD, plan.CHECKERBOARD)
             self.assertAlmostEqual(figures["wl_delay_ps"], 900, delta=5)
 
@@ -126,22 +131,16 @@ class CheckerboardTest(unittest.TestCase):
         print("checkerboard: SAE after the wordline, the shortest window of either row")
         self.assertAlmostEqual(waveforms.checkerboard(Pattern().waves, VDD, plan.CHECKERBOARD)
                                ["sae_after_wl_ps"], 500, delta=5)
-        half = plan.PERIOD_NS / 2 * NS
         for late in (0, 15):
             pattern = Pattern()
-            pattern.waves[f"v(xmacro.wl{late})"] = sum(
-                ramp(pattern.time, edge + 0.7 * NS, edge + half + 0.3 * NS, 0, VDD)
-                for edge, cycle in zip(pattern.edges, plan.CHECKERBOARD) if cycle[1] == late)
+            late_wordline(pattern, late, 0.7)
             figures = waveforms.checkerboard(pattern.waves, VDD, plan.CHECKERBOARD)
             self.assertAlmostEqual(figures["sae_after_wl_ps"], 200, delta=5)
 
     def test_sense_before_wordline(self):
         print("checkerboard: SAE ahead of the wordline gives a negative window")
         pattern = Pattern()
-        half = plan.PERIOD_NS / 2 * NS
-        pattern.waves["v(xmacro.wl15)"] = sum(
-            ramp(pattern.time, edge + 1.2 * NS, edge + half + 0.3 * NS, 0, VDD)
-            for edge, cycle in zip(pattern.edges, plan.CHECKERBOARD) if cycle[1] == 15)
+        late_wordline(pattern, 15, 1.2)
         figures = waveforms.checkerboard(pattern.waves, VDD, plan.CHECKERBOARD)
         self.assertAlmostEqual(figures["sae_after_wl_ps"], -300, delta=5)
 
