@@ -58,18 +58,21 @@ ripple-sweep: netlists layout
 	@echo "ripple sweep: write_read at $(RIPPLE_PHASES), table in build/ripple/spec/table.md"
 	$(SIGNOFF) sim sweeps/crossings.toml write_read --corner tt,ss,ff,sf,fs --at ripple_delay=$(RIPPLE_PHASES) -j $(JOBS) --out build/ripple
 
-# The full 16-word pattern on the extracted array at ss (about five hours on one core). The deck
-# prints a line every eight cycles to its log, and this target passes each one on as it comes.
-EXTENDED_LOG := build/extended/spec/extended/ss/run.log
+# The full 16-word pattern on the extracted array at ss, in four parts of 16 cycles side by side
+# (about 80 minutes on 4 cores). Each deck prints a line to its log every four cycles, and this
+# target passes each one on as it comes.
+EXTENDED_BENCHES := extended_1 extended_2 extended_3 extended_4
+EXTENDED_LOGS := $(foreach bench,$(EXTENDED_BENCHES),build/extended/spec/$(bench)/ss/run.log)
 extended: netlists layout
-	@echo "extended run: 64 cycles at ss, about five hours on one core, figures in build/extended/spec/table.md"
+	@echo "extended run: 64 cycles at ss in four parts, about 80 minutes on 4 cores, figures in build/extended/spec/table.md"
 	@rm -rf build/extended
-	@$(SIGNOFF) sim sweeps/crossings.toml extended --corner ss -j 1 --out build/extended & pid=$$!; \
-	  seen=0; \
+	@mkdir -p build; : > build/extended.printed
+	@$(SIGNOFF) sim sweeps/crossings.toml $(EXTENDED_BENCHES) --corner ss -j 4 --out build/extended & pid=$$!; \
 	  while kill -0 $$pid 2>/dev/null; do \
 	    sleep 15; \
-	    count=$$(grep -s -c '^extended: ' $(EXTENDED_LOG) || true); \
-	    if [ "$${count:-0}" -gt $$seen ]; then grep '^extended: ' $(EXTENDED_LOG) | tail -n +$$((seen + 1)); seen=$$count; fi; \
+	    cat $(EXTENDED_LOGS) 2>/dev/null | grep '^extended part ' | sort > build/extended.seen || true; \
+	    comm -13 build/extended.printed build/extended.seen; \
+	    mv build/extended.seen build/extended.printed; \
 	  done; \
 	  wait $$pid
 

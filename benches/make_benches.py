@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Whole-macro testbench writer."""
 
+import functools
 import pathlib
 import sys
 
@@ -67,16 +68,22 @@ WRITE_READ = [
     ("write", 0, 0x5555),
     ("read", 0, 0x5555),
 ]
-# The full pattern of the extended run: the checkerboard on every row, read back, then its inverse
-# read back downward, so that every read changes every Q
+# The full pattern of the extended run: the checkerboard on every row, then its inverse, each
+# written and read back in blocks of eight rows. The checkerboard's blocks go upward and the
+# inverse's downward, so that every read changes every Q.
+EXTENDED_BLOCK = 8
 EXTENDED = []
 for _inverse in (False, True):
     _words = [(0x5555 if row % 2 == 0 else 0xAAAA) ^ (0xFFFF if _inverse else 0) for row in range(WORDS)]
-    _order = range(WORDS - 1, -1, -1) if _inverse else range(WORDS)
-    EXTENDED += [("write", row, _words[row]) for row in range(WORDS)]
-    EXTENDED += [("read", row, _words[row]) for row in _order]
-# The extended run prints a line to its log every eight cycles
-EXTENDED_PROGRESS_CYCLES = 8
+    _blocks = [range(first, first + EXTENDED_BLOCK) for first in range(0, WORDS, EXTENDED_BLOCK)]
+    for _block in (_blocks[::-1] if _inverse else _blocks):
+        EXTENDED += [("write", row, _words[row]) for row in _block]
+        EXTENDED += [("read", row, _words[row]) for row in (_block[::-1] if _inverse else _block)]
+# It runs as four decks of 16 cycles side by side, one block each. Each deck starts from the state
+# that the blocks before it leave, and checks every storage node at its start and at its end.
+EXTENDED_PARTS = 4
+# Each deck prints a line to its log every four cycles
+EXTENDED_PROGRESS_CYCLES = 4
 POWER = []
 for _index in range(5):
     _row = (5 * _index) % WORDS
@@ -184,27 +191,47 @@ def timer_hint(prefix):
     return [f".nodeset v({prefix}xtimer.clk_t)=0 v({prefix}xtimer.clk_b)={{vdd}}"]
 
 
-def expected_storage(rows=(0, WORDS - 1)):
-    """Saved storage nodes and the level each holds at power-up."""
+def run_pattern(pattern, words, q_word):
+    """The words of the array and the output word after a pattern, from a given start."""
+    words = list(words)
+    for operation, row, word in pattern:
+        if operation in ("write", "both"):
+            words[row] = word
+        elif operation == "read":
+            q_word = words[row]
+    return words, q_word
+
+
+def extended_part(index):
+    """Pattern, start words and start output word of part index, 1 to EXTENDED_PARTS."""
+    if not 1 <= index <= EXTENDED_PARTS:
+        raise ValueError(f"the extended run has parts 1 to {EXTENDED_PARTS}, not {index}")
+    size = len(EXTENDED) // EXTENDED_PARTS
+    words, q_word = run_pattern(EXTENDED[:size * (index - 1)], START_WORDS, START_Q)
+    return EXTENDED[size * (index - 1):size * index], words, q_word
+
+
+def expected_storage(rows=(0, WORDS - 1), words=START_WORDS, q_word=START_Q):
+    """Saved storage nodes and the level each holds at the start (at power-up by default)."""
     levels = {}
     for row in rows:
         for bit in range(BITS):
-            one = (START_WORDS[row] >> bit) & 1
+            one = (words[row] >> bit) & 1
             cell = f"xr{row}c{bit}"
             for node, level in (("q", one), ("qb", 1 - one)):
                 levels[f"v({make_array.storage_node('xmacro.xarray', cell, node, ARRAY_FLAT)})"] = level
     for bit in range(BITS):
-        one = (START_Q >> bit) & 1
+        one = (q_word >> bit) & 1
         levels[f"v(xmacro.xsense{bit}.latch_q)"] = one
         levels[f"v(xmacro.xsense{bit}.latch_qb)"] = 1 - one
     return levels
 
 
-def initial_state(vdd_value):
-    lines = ["* storage nodes at power-up"]
-    lines += make_array.ic_lines("xmacro.xarray", START_WORDS, "{vdd}", flat=ARRAY_FLAT)
+def initial_state(vdd_value, words=START_WORDS, q_word=START_Q):
+    lines = ["* storage nodes at the start"]
+    lines += make_array.ic_lines("xmacro.xarray", words, "{vdd}", flat=ARRAY_FLAT)
     for bit in range(BITS):
-        one = (START_Q >> bit) & 1
+        one = (q_word >> bit) & 1
         lines.append(f".ic v(xmacro.xsense{bit}.latch_q)={{vdd*{one}}}")
         lines.append(f".nodeset v(xmacro.xsense{bit}.latch_qb)={{vdd*{1 - one}}}")
     return lines + timer_hint("xmacro.")
@@ -294,9 +321,9 @@ def write_read(vdd_value=1.2):
     return "\n".join(lines)
 
 
-def extended(vdd_value=1.2):
-    """The full 16-word pattern on a quiet supply, every storage node checked."""
-    pattern = EXTENDED
+def extended(index, vdd_value=1.2):
+    """One part of the full 16-word pattern on a quiet supply, every storage node checked."""
+    pattern, words, q_word = extended_part(index)
     stop = edge_ns(len(pattern))
     macro_pins = " ".join(pin_list())
     rows = range(WORDS)
@@ -307,7 +334,7 @@ def extended(vdd_value=1.2):
                + [f"v(xmacro.blb{bit})" for bit in range(BITS)]
                + storage_vectors(rows))
     lines = [
-        "Badlane full pattern, checkerboard and inverse on every row",
+        f"Badlane full pattern, checkerboard and inverse on every row, part {index} of {EXTENDED_PARTS}",
         "* Generated by benches/make_benches.py; edit the script, not this file.",
         ".include spice/badlane.sp",
         *MACRO_OPTIONS,
@@ -317,9 +344,9 @@ def extended(vdd_value=1.2):
     ]
     lines += drivers(pattern, windowed=True)
     lines += ["", "* macro", f"Xmacro {macro_pins} VDD 0 badlane", ""]
-    lines += initial_state(vdd_value)
+    lines += initial_state(vdd_value, words, q_word)
     lines += ["", ".save " + " ".join(vectors), ""]
-    progress = [(edge_ns(cycle), f"extended: {cycle} of {len(pattern)} cycles simulated")
+    progress = [(edge_ns(cycle), f"extended part {index}: {cycle} of {len(pattern)} cycles simulated")
                 for cycle in range(EXTENDED_PROGRESS_CYCLES, len(pattern), EXTENDED_PROGRESS_CYCLES)]
     lines += control_block(stop, vectors, "pattern", progress)
     lines += [".end", ""]
@@ -497,7 +524,9 @@ def bitline_split(vdd_value=1.2):
 
 
 DECKS = {"checkerboard": checkerboard, "power": power, "leakage": leakage,
-         "bitline_split": bitline_split, "write_read": write_read, "extended": extended}
+         "bitline_split": bitline_split, "write_read": write_read}
+DECKS.update({f"extended_{index}": functools.partial(extended, index)
+              for index in range(1, EXTENDED_PARTS + 1)})
 
 
 def main(argv):

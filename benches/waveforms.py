@@ -177,6 +177,22 @@ def checkerboard(waves, vdd, pattern, storage=None):
     }
 
 
+def extended(waves, vdd, index):
+    """The checkerboard figures of one part of the extended run, with every storage node checked
+    against the part's start state before its first edge and against its end state at its end."""
+    pattern, words, q_word = plan.extended_part(index)
+    rows = range(plan.WORDS)
+    results = checkerboard(waves, vdd, pattern, plan.expected_storage(rows, words, q_word))
+    end_words, end_q = plan.run_pattern(pattern, words, q_word)
+    edges = clock_edges(waves, vdd, len(pattern))
+    end = edges[-1] + (plan.PERIOD_NS - SAMPLE_BEFORE_EDGE_NS) * 1e-9
+    if end > waves["time"][-1]:
+        raise MeasurementError("the waveform ends before the last cycle does")
+    results["end_nodes_checked"] = check_storage(waves, vdd, end,
+                                                 plan.expected_storage(rows, end_words, end_q))
+    return results
+
+
 def power(waves, vdd, pattern):
     time = waves["time"]
     period = plan.PERIOD_NS * 1e-9
@@ -238,9 +254,12 @@ def figures(bench, folder, vdd):
         return checkerboard(read_waves(folder, "pattern"), vdd, plan.CHECKERBOARD)
     if bench == "write_read":
         return checkerboard(read_waves(folder, "pattern"), vdd, plan.WRITE_READ)
-    if bench == "extended":
-        return checkerboard(read_waves(folder, "pattern"), vdd, plan.EXTENDED,
-                            plan.expected_storage(range(plan.WORDS)))
+    if bench.startswith("extended_"):
+        index = bench[len("extended_"):]
+        if not index.isdigit() or not 1 <= int(index) <= plan.EXTENDED_PARTS:
+            raise MeasurementError(f"no bench named {bench}: the extended run has parts 1 to "
+                                   f"{plan.EXTENDED_PARTS}")
+        return extended(read_waves(folder, "pattern"), vdd, int(index))
     if bench == "power":
         return power(read_waves(folder, "pattern"), vdd, plan.POWER)
     if bench == "leakage":

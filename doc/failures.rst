@@ -221,8 +221,11 @@ The full 16-word pattern, 64 cycles and 516 ns at ss on the extracted array, was
 about an hour on one core and given a limit of 150 minutes. Its first 8 cycles took 37 minutes
 (``make extended``, commit ed20f21, which prints a line every eight cycles), so the whole run
 needs about five hours. The transient solves the flat extracted array with its wire capacitors
-at a time step of at most 10 ps. The limit of the bench is now 360 minutes. No run of the whole
-pattern has ended yet, and it stands in signoff/pending until one does.
+at a time step of at most 10 ps. The pattern now writes and reads back the checkerboard, and then
+its inverse, in blocks of eight rows, and runs as four decks of 16 cycles side by side, one block
+each. Each deck starts from the words and the output word that the blocks before it leave, and
+checks all 256 cells and the 16 output latches at its start and at its end, so the four runs
+together check every step of the whole pattern.
 
 Split bench blind to the wire between BL and BLB
 ------------------------------------------------

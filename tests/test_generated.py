@@ -41,6 +41,42 @@ class Pattern(unittest.TestCase):
         self.assertEqual(sorted(seen), list(range(16)))
         self.assertTrue(all(len(words) == 2 and sum(words) == 0xFFFF for words in seen.values()))
 
+    def test_extended_parts_chain(self):
+        print("pattern: the four parts of the extended run make the whole pattern, each from the state the last one leaves")
+        parts = [make_benches.extended_part(index) for index in range(1, 5)]
+        self.assertEqual([cycle for pattern, _, _ in parts for cycle in pattern], make_benches.EXTENDED)
+        self.assertTrue(all(len(pattern) == 16 for pattern, _, _ in parts))
+        words, q_word = list(make_benches.START_WORDS), make_benches.START_Q
+        for pattern, start_words, start_q in parts:
+            self.assertEqual((start_words, start_q), (words, q_word))
+            self.assertTrue(any(operation == "read" for operation, _, _ in pattern))
+            words, q_word = make_benches.run_pattern(pattern, words, q_word)
+        # the run ends with the inverse checkerboard in every row and row 0's word on Q
+        self.assertEqual(words, [0xAAAA if row % 2 == 0 else 0x5555 for row in range(16)])
+        self.assertEqual(q_word, 0xAAAA)
+        with self.assertRaises(ValueError):
+            make_benches.extended_part(5)
+
+    def test_run_pattern(self):
+        print("pattern: a write changes its row, a read sets Q from the stored word, idle changes nothing")
+        words, q_word = make_benches.run_pattern(
+            [("write", 2, 0x1234), ("read", 2, 0x1234), ("idle", 0, 0), ("both", 3, 0x00FF)],
+            [0] * 16, 0xFFFF)
+        self.assertEqual(words[2], 0x1234)
+        self.assertEqual(words[3], 0x00FF)
+        self.assertEqual(q_word, 0x1234)
+        self.assertEqual(sum(words), 0x1234 + 0x00FF)
+
+    def test_extended_deck_starts_from_its_state(self):
+        print("deck: part 3 of the extended run starts with the checkerboard stored and Q at 0xAAAA")
+        deck = make_benches.extended(3)
+        _, words, q_word = make_benches.extended_part(3)
+        self.assertEqual(words[0], 0x5555)
+        self.assertEqual(q_word, 0xAAAA)
+        for line in make_benches.initial_state(1.2, words, q_word):
+            self.assertIn(line, deck)
+        self.assertNotIn(make_benches.initial_state(1.2)[1], deck)
+
     def test_write_read_deck(self):
         print("pattern: the short deck writes a row and reads back the same word")
         (first, row, word), (second, read_row, read_word) = make_benches.WRITE_READ
@@ -84,17 +120,19 @@ class Pattern(unittest.TestCase):
 
 
 class Progress(unittest.TestCase):
-    def test_extended_deck_pauses_every_eight_cycles(self):
-        print("deck: the extended run pauses at cycles 8 to 56 and resumes after each report")
-        deck = make_benches.extended().splitlines()
-        stops = [line for line in deck if line.startswith("stop when time = ")]
-        expected = [f"stop when time = {make_benches.edge_ns(cycle):g}n" for cycle in range(8, 64, 8)]
-        self.assertEqual(stops, expected)
-        reports = [index for index, line in enumerate(deck) if line.startswith('echo "extended: ')]
-        self.assertEqual(len(reports), 7)
-        self.assertTrue(all(deck[index + 1] == "resume" for index in reports))
-        self.assertIn("8 of 64 cycles", deck[reports[0]])
-        self.assertIn("56 of 64 cycles", deck[reports[-1]])
+    def test_extended_deck_pauses_every_four_cycles(self):
+        print("deck: each part of the extended run pauses at cycles 4, 8 and 12 and resumes after each report")
+        for index in (1, 4):
+            deck = make_benches.extended(index).splitlines()
+            stops = [line for line in deck if line.startswith("stop when time = ")]
+            expected = [f"stop when time = {make_benches.edge_ns(cycle):g}n" for cycle in (4, 8, 12)]
+            self.assertEqual(stops, expected)
+            reports = [number for number, line in enumerate(deck)
+                       if line.startswith(f'echo "extended part {index}: ')]
+            self.assertEqual(len(reports), 3)
+            self.assertTrue(all(deck[number + 1] == "resume" for number in reports))
+            self.assertIn("4 of 16 cycles", deck[reports[0]])
+            self.assertIn("12 of 16 cycles", deck[reports[-1]])
 
     def test_paused_transient_reports_and_finishes(self):
         print("ngspice: a transient paused twice prints both reports in order and runs to its end")

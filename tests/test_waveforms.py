@@ -30,8 +30,9 @@ def ramp(time, start, stop, begin, end, width=0.1 * NS):
 class Pattern:
     """Synthetic waveforms of a clean run of the checkerboard pattern."""
 
-    def __init__(self, access_ns=1.0, slow_bit=None, slow_ns=None, split_v=0.12):
-        self.pattern = plan.CHECKERBOARD
+    def __init__(self, access_ns=1.0, slow_bit=None, slow_ns=None, split_v=0.12,
+                 pattern=None, start_q=plan.START_Q, start_levels=None, end_levels=None):
+        self.pattern = pattern or plan.CHECKERBOARD
         self.stop = plan.edge_ns(len(self.pattern)) * NS
         self.time = numpy.arange(0, self.stop + STEP / 2, STEP)
         self.edges = [plan.edge_ns(cycle) * NS for cycle in range(len(self.pattern))]
@@ -44,11 +45,11 @@ class Pattern:
         waves["v(xmacro.sae)"] = sum(
             ramp(time, edge + 0.9 * NS, edge + half, 0, VDD)
             for edge, cycle in zip(self.edges, self.pattern) if cycle[0] == "read")
-        for row in (0, 15):
+        for row in sorted({row for _, row, _ in self.pattern}):
             waves[f"v(xmacro.wl{row})"] = sum(
                 ramp(time, edge + 0.4 * NS, edge + half + 0.3 * NS, 0, VDD)
                 for edge, cycle in zip(self.edges, self.pattern) if cycle[1] == row)
-        state = plan.START_Q
+        state = start_q
         q = {bit: numpy.full(time.shape, VDD * ((state >> bit) & 1)) for bit in range(plan.BITS)}
         line = {bit: numpy.full(time.shape, VDD) for bit in range(plan.BITS)}
         line_b = {bit: numpy.full(time.shape, VDD) for bit in range(plan.BITS)}
@@ -72,7 +73,12 @@ class Pattern:
             waves[f"v(q{bit})"] = q[bit]
             waves[f"v(xmacro.bl{bit})"] = line[bit]
             waves[f"v(xmacro.blb{bit})"] = line_b[bit]
-        waves.update(storage(time, plan.expected_storage()))
+        start_levels = start_levels or plan.expected_storage()
+        waves.update(storage(time, start_levels))
+        # a storage node whose end level differs from its start changes in the middle of the run
+        for name, one in (end_levels or {}).items():
+            waves[name] = waves[name] + ramp(time, self.stop / 2, None, 0,
+                                             VDD * (one - start_levels[name]))
         self.waves = waves
 
 
@@ -106,6 +112,73 @@ def late_wordline(pattern, row, rise_ns):
     pattern.waves[f"v(xmacro.wl{row})"] = sum(
         ramp(pattern.time, edge + rise_ns * NS, edge + half + 0.3 * NS, 0, VDD)
         for edge, cycle in zip(pattern.edges, plan.CHECKERBOARD) if cycle[1] == row)
+
+
+def extended_run(index, **changes):
+    """Synthetic waveforms of one clean part of the extended run, with its start and end states."""
+    pattern, words, q_word = plan.extended_part(index)
+    end_words, end_q = plan.run_pattern(pattern, words, q_word)
+    rows = range(plan.WORDS)
+    start = plan.expected_storage(rows, words, q_word)
+    end = plan.expected_storage(rows, end_words, end_q)
+    end.update(changes)
+    return Pattern(pattern=pattern, start_q=q_word, start_levels=start, end_levels=end)
+
+
+class ExtendedTest(unittest.TestCase):
+    def test_clean_part(self):
+        print("extended: a clean part checks all 256 cells and 16 output latches at its start and end")
+        for index in (2, 3):
+            figures = waveforms.extended(extended_run(index).waves, VDD, index)
+            self.assertEqual(figures["bit_errors"], 0)
+            self.assertAlmostEqual(figures["access_ns"], 1.0, delta=0.02)
+            self.assertEqual(figures["end_nodes_checked"], 2 * 256 + 2 * 16)
+
+    def test_cell_flipped_by_the_end(self):
+        print("extended: a cell that does not hold its last write fails the part")
+        _, words, q_word = plan.extended_part(1)
+        pattern, _, _ = plan.extended_part(1)
+        end_words, end_q = plan.run_pattern(pattern, words, q_word)
+        # row 3 of part 1 ends holding 0xAAAA, so bit 1 of its q is high; drop it
+        name = next(name for name, one in plan.expected_storage([3], end_words, end_q).items()
+                    if one == 1 and "xr3c1" in name)
+        with self.assertRaisesRegex(waveforms.MeasurementError, "other rail"):
+            waveforms.extended(extended_run(1, **{name: 0}).waves, VDD, 1)
+
+    def test_untouched_row_must_hold(self):
+        print("extended: a row that the part never writes must still hold its start word")
+        pattern, words, q_word = plan.extended_part(1)
+        self.assertNotIn(12, {row for _, row, _ in pattern})
+        name = next(name for name in plan.expected_storage([12], words, q_word) if "xr12c0" in name)
+        one = plan.expected_storage([12], words, q_word)[name]
+        with self.assertRaises(waveforms.MeasurementError):
+            waveforms.extended(extended_run(1, **{name: 1 - one}).waves, VDD, 1)
+
+    def test_wrong_start_state(self):
+        print("extended: waveforms that start from another part's state fail")
+        with self.assertRaises(waveforms.MeasurementError):
+            waveforms.extended(extended_run(1).waves, VDD, 3)
+
+    def test_cut_short(self):
+        print("extended: a waveform that ends before its last cycle does fails")
+        waves = extended_run(2).waves
+        keep = waves["time"] <= waves["time"][-1] - 0.5 * NS
+        with self.assertRaises(waveforms.MeasurementError):
+            waveforms.extended({name: values[keep] for name, values in waves.items()}, VDD, 2)
+
+    def test_missing_storage_vector(self):
+        print("extended: a storage node missing from the waveforms fails")
+        waves = extended_run(2).waves
+        del waves[next(name for name in waves if "xr9c4" in name)]
+        with self.assertRaises(waveforms.MeasurementError):
+            waveforms.extended(waves, VDD, 2)
+
+    def test_no_such_part(self):
+        print("extended: a part number outside 1 to 4 or not a number fails")
+        with tempfile.TemporaryDirectory() as folder:
+            for bench in ("extended_5", "extended_0", "extended_x"):
+                with self.assertRaisesRegex(waveforms.MeasurementError, "parts 1 to 4"):
+                    waveforms.figures(bench, folder, VDD)
 
 
 class CheckerboardTest(unittest.TestCase):

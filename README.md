@@ -102,11 +102,11 @@ listed in signoff/pending.
 | `make test` | the unit tests, the rules, `signoff run` on each configuration in signoff/, the pending list and each bench's CPU time | about 30 minutes on 8 cores |
 | `make crossings` | each block's shortest bench at the crossings of the ranges (doc/crossings.rst) | about 30 minutes on 4 cores |
 | `make ripple-sweep` | a write and its read at eight phases of the supply ripple, five corners (doc/ripple_sweep.rst) | about an hour on 4 cores |
-| `make extended` | the full 16-word pattern on the extracted array at ss; no run has ended yet (signoff/pending) | about five hours on one core |
+| `make extended` | the full 16-word pattern on the extracted array at ss, in four parts side by side; no run has ended yet (signoff/pending) | about 80 minutes on 4 cores |
 
-The long jobs print each run as it ends, and `signoff run` prints each check as it ends. The
-extended run is a single transient, so its deck also prints a line to its log every eight of its
-64 cycles, and `make extended` passes each line on as it comes. After a
+The long jobs print each run as it ends, and `signoff run` prints each check as it ends. Each
+part of the extended run is a single transient of 16 cycles, so its deck also prints a line to
+its log every four cycles, and `make extended` passes each line on as it comes. After a
 change to spice/make_array.py, spice/make_badlane.py or benches/make_benches.py, run `make update`
 and commit the regenerated files with the script.
 
