@@ -42,7 +42,7 @@ checkerboard: netlists
 sim: netlists
 	$(SIGNOFF) sim signoff/badlane.toml $(BENCH) --corner $(CORNER)
 
-# Runs outside CI, recorded in doc/crossings.rst and doc/ripple_sweep.rst
+# Runs outside CI, recorded in doc/crossings.rst, doc/ripple_sweep.rst and doc/extended_run.rst
 JOBS ?= 4
 CROSSINGS := ss_hot,ff_low,ff_cold,sf_cold,fs_cold,sf_high,fs_high,ss_bcs,ff_wcs
 CROSSING_BENCHES := read_snm write_margin sense_offset bitline_split write_read

@@ -225,7 +225,8 @@ at a time step of at most 10 ps. The pattern now writes and reads back the check
 its inverse, in blocks of eight rows, and runs as four decks of 16 cycles side by side, one block
 each. Each deck starts from the words and the output word that the blocks before it leave, and
 checks all 256 cells and the 16 output latches at its start and at its end, so the four runs
-together check every step of the whole pattern.
+together check every step of the whole pattern. The four took 20 to 76 minutes on 4 cores and
+passed (``make extended``, commit 2fd8f9f, doc/extended_run.rst).
 
 Split bench blind to the wire between BL and BLB
 ------------------------------------------------

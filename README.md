@@ -64,9 +64,9 @@ wire as capacitors.
 The corners are tt (1.2 V, 27 C), ss (1.08 V, 0 C), ff (1.32 V, 85 C), sf and fs (1.08 V, 85 C).
 The array.toml run judges the bitline capacitance at tt, ss and ff only. The yield budget
 (doc/yield_budget.rst) compares the bitline split with the sense offset at each corner, and
-doc/crossings.rst and doc/ripple_sweep.rst hold the runs outside CI. Still open are the timed
-model, the self-test controller and its flow, the datasheet and the extended run, as
-signoff/pending lists them.
+doc/crossings.rst, doc/ripple_sweep.rst and doc/extended_run.rst hold the runs outside CI. Still
+open are the timed model, the self-test controller and its flow, the last two planted faults and
+the datasheet, as signoff/pending lists them.
 
 ## Pins
 
@@ -102,7 +102,7 @@ listed in signoff/pending.
 | `make test` | the unit tests, the rules, `signoff run` on each configuration in signoff/, the pending list and each bench's CPU time | about 30 minutes on 8 cores |
 | `make crossings` | each block's shortest bench at the crossings of the ranges (doc/crossings.rst) | about 30 minutes on 4 cores |
 | `make ripple-sweep` | a write and its read at eight phases of the supply ripple, five corners (doc/ripple_sweep.rst) | about an hour on 4 cores |
-| `make extended` | the full 16-word pattern on the extracted array at ss, in four parts side by side; no run has ended yet (signoff/pending) | about 80 minutes on 4 cores |
+| `make extended` | the full 16-word pattern on the extracted array at ss, in four parts side by side (doc/extended_run.rst) | about 80 minutes on 4 cores |
 
 The long jobs print each run as it ends, and `signoff run` prints each check as it ends. Each
 part of the extended run is a single transient of 16 cycles, so its deck also prints a line to
@@ -132,4 +132,4 @@ estimated wire load of 0.1 fF/um.
 | tests/ | unit tests, their inputs in tests/cases/, planted faults in tests/faults/ |
 | layout/ | the array drawing, its pictures and the rule script |
 | sweeps/ | the configuration of the runs outside CI |
-| doc/ | yield budget, design review, design failures, crossings, ripple sweep |
+| doc/ | yield budget, design review, design failures, crossings, ripple sweep, extended run |
