@@ -97,7 +97,7 @@ listed in signoff/pending.
 |---|---|---|
 | `make layout` | draws the array and its dummy ring into build/gds/array.gds | seconds |
 | `make rules` | the project's own check of LU.b and the wide-metal spacing rules on the drawn array | seconds |
-| `make checkerboard` | the checkerboard pattern at tt, access time and bit errors | about 10 minutes |
+| `make checkerboard` | the checkerboard pattern at tt, access time and bit errors | up to about 30 minutes; the slowest corner took 28 CPU-minutes in CI |
 | `make sim BENCH=read_snm CORNER=sf` | one bench at one corner while designing | 1 to 10 minutes |
 | `make test` | the unit tests, the rules, `signoff run` on each configuration in signoff/, the pending list and each bench's CPU time | about 30 minutes on 8 cores |
 | `make crossings` | each block's shortest bench at the crossings of the ranges (doc/crossings.rst) | about 30 minutes on 4 cores |
