@@ -252,6 +252,8 @@ def bitline_split(waves, vdd):
 def figures(bench, folder, vdd):
     if bench == "checkerboard":
         return checkerboard(read_waves(folder, "pattern"), vdd, plan.CHECKERBOARD)
+    if bench == "model_read":
+        return checkerboard(read_waves(folder, "pattern"), vdd, plan.MODEL_READ)
     if bench == "write_read":
         return checkerboard(read_waves(folder, "pattern"), vdd, plan.WRITE_READ)
     if bench.startswith("extended_"):
