@@ -8,7 +8,7 @@ CORNER ?= tt
 
 GENERATED := build/generated
 
-.PHONY: all netlists update checkerboard sim crossings ripple-sweep extended unit test signoff pending cpu clean
+.PHONY: all netlists update checkerboard sim model bist flow plots crossings ripple-sweep extended unit test signoff pending cpu clean
 
 all: netlists
 
@@ -41,6 +41,22 @@ checkerboard: netlists
 # One bench at one corner, e.g. make sim BENCH=read_snm CORNER=sf
 sim: netlists
 	$(SIGNOFF) sim signoff/badlane.toml $(BENCH) --corner $(CORNER)
+
+# Model bench at one corner: block decks, the model in Icarus and a four-cycle read on transistors
+model: netlists layout
+	$(SIGNOFF) sim signoff/badlane.toml model --corner $(CORNER)
+
+# Self-test controller around the model, and through the OpenROAD flow
+bist:
+	$(PYTHON) benches/bist.py
+
+flow:
+	$(PYTHON) flow/bist_flow.py
+
+# Datasheet plots from the last sign-off run
+RUN ?= build/signoff/badlane
+plots:
+	$(PYTHON) doc/plots.py $(RUN)
 
 # Runs outside CI, recorded in doc/crossings.rst, doc/ripple_sweep.rst and doc/extended_run.rst
 JOBS ?= 4

@@ -39,7 +39,9 @@ The table keeps each case, its fix and the test or run that covers it.
        bench holds both nodes of its 16 cells and latches by .ic. Every bench fails when a storage node it
        relies on lies between 10% and 90% of the supply as its window opens.
      - The storage check in benches/waveforms.py, butterfly.py and the margin and
-       offset decks; tests/test_waveforms.py plants a cell at mid-supply.
+       offset decks; tests/test_waveforms.py plants a cell at mid-supply. The model bench's
+       whole-macro read runs four cycles, writes each row before it reads it, and times
+       reads that change every Q; the model itself reports X until a word is written.
    * - 3
      - Sense enable fired on writes and outlived the clock. With the timer started by RE
        alone, a cycle with RE and WE high sensed the word being written, and SAE fell
@@ -79,12 +81,16 @@ The table keeps each case, its fix and the test or run that covers it.
      - Sigma from all four terms of the kit's mismatch model, 5.33 sigma a tail, read SNM
        nominal at least 3.6 sigma above 90 mV, split at least 3.4 sigma above 80 mV, sense
        pair at L of 0.3 um or more.
-     - read_snm, bitline_split and sense_offset_sigma rows; doc/yield_budget.rst.
+     - read_snm, bitline_split and sense_offset_sigma rows; doc/yield_budget.rst. The model
+       bench takes each sigma from all four terms of every device at the corner, and the
+       sigma agreement goals hold the model's read and write sigmas within 40% of the
+       30-sample ones at every corner (doc/model.rst).
    * - 7
      - CI run time. A 75 ns whole-macro transient of about 3,100 devices was estimated at
        8 to 30 CPU-minutes.
      - minor
-     - Time step of 10 ps, .save of the measured nodes only, an eight-cycle pattern.
+     - Time step of 10 ps, .save of the measured nodes only, a ten-cycle pattern and a
+       four-cycle read in the model bench.
      - CI prints each bench's CPU time.
    * - 8
      - Input setup and hold were undefined. LE closes some time after the clock edge, so
@@ -93,9 +99,12 @@ The table keeps each case, its fix and the test or run that covers it.
      - major
      - Every input has a setup and a hold time of 0.5 ns at the pin. The checkerboard
        drives each input to its cycle's value only from 0.5 ns before to 0.5 ns after the
-       edge, and to its complement outside that window. The model and the controller
-       flow are not built yet; the rule is listed for them.
-     - checkerboard row at every corner; the model and flow items in signoff/pending.
+       edge, and to its complement outside that window. The model checks every input's
+       setup and hold at every edge and drives Q to X on a violation. The controller
+       drives the macro from the falling clock edge, and its flow holds the 0.5 ns setup
+       and hold as output constraints.
+     - checkerboard row at every corner; tests/test_model_sv.py; bist_setup_slack and
+       bist_hold_slack rows.
    * - 9
      - The supply ripple was locked to the clock. With a 4 ns ripple and an 8 ns clock
        every read met the ripple at the same phase.
@@ -109,9 +118,9 @@ The table keeps each case, its fix and the test or run that covers it.
      - Nothing checked the write margin over mismatch, so a model sigma that is too small
        could report 8 sigma for a cell that has 4.
      - major
-     - write_margin also runs 30 fixed-seed samples at every corner. The comparison of
-       the model's sigmas with the sampled ones is listed until the model exists.
-     - write_margin_mismatch row; the model item in signoff/pending.
+     - write_margin also runs 30 fixed-seed samples at every corner, and a goal holds the
+       model's write sigma within 40% of the sampled one at each corner.
+     - write_margin_mismatch row; the write_sigma_agreement goals.
    * - 11
      - The sense offset sat close to its limit. Its 30-sample sigma was 11.6 mV at ff
        against 12 mV, while a sigma from 30 samples spreads by about 13%, and the device

@@ -97,9 +97,10 @@ corner                   name of the corner, for the report                     
 vdd_v                    supply of the corner                                V     corner
 row_ns                   clock edge to the wordline's 50% point              ns    row path
 sae_ns                   clock edge to SAE's 50% point                       ns    sense timer
-read_current_ua          cell read current, wordline on, bitline at VDD      uA    column
-read_current_sigma_pct   one sigma of the read current from the cell's       %     column
-                         devices
+read_current_ua          cell read current, averaged from the wordline's     uA    column
+                         50% point to SAE's
+read_current_sigma_pct   one sigma of the read current from the cell's       %     cell margins
+                         devices, wordline and bitline at VDD
 bitline_ff               bitline capacitance that the cell discharges        fF    column
 resolve_ns               SAE's 50% point to the amplifier's decision, with   ns    amplifier
                          resolve_split_mv at its input
@@ -181,14 +182,162 @@ tests/cases/model_round.params the model prints an access of 1.33069 ns (the sta
 Model bench
 -----------
 
-This section follows.
+The model bench (``model`` in signoff/badlane.toml) measures the parameters on transistors at
+each corner, runs the model with them in Icarus, and compares the model's access time with a read
+of the whole macro at the same corner. It is one command, ``python3 benches/model.py``, which
+signoff runs once a corner with the corner's models and cells. Every block is a transistor
+netlist, and the array in the whole-macro read is the extracted one. A corner takes about 10
+minutes at tt and ff and about 30 minutes at ss and fs, most of it in the whole-macro read. The
+bench prints a line as each step starts, and it stops with a non-zero exit when a simulation
+fails, a measurement cannot be read or a storage node is off its rail.
+
+==========================  ============================================  =========================
+Deck                        Circuit                                       Parameters
+==========================  ============================================  =========================
+column                      the bitline_split bench's reduced macro:      row_ns, sae_ns,
+                            latches, control, timer, decoder, wordline    read_current_ua,
+                            drivers with a full row, column 0 with its    bitline_ff
+                            18 cells, precharge, write driver and all
+                            16 sense amplifiers on SAE, one idle cycle
+                            and a read of row 0
+cell_read                   one cell, wordline and bitlines at VDD, the   snm_low_mv, snm_high_mv
+                            read_snm bench's butterfly and the read       and their sigmas,
+                            current, once nominal and once for each       read_current_sigma_pct
+                            moved term
+cell_write                  one cell, the write_margin bench's 200 ns     write_mv, write_sigma_mv
+                            bitline ramp, nominal and for each moved
+                            term
+amplifier                   the sense_offset bench's circuit, timed at    resolve_ns,
+                            200 and 50 mV, and its offset found by        resolve_split_mv,
+                            bisection, nominal and for each moved term    resolve_tau_ns,
+                                                                          output_ns, offset_sigma_mv
+standby                     one cell, one column's circuits and the       cell_leak_na,
+                            whole periphery on their own supplies, clock  column_leak_na,
+                            and inputs low, current averaged from 10 to   periphery_leak_na
+                            30 ns
+model_read                  the whole macro on a quiet supply, four       transistor access
+                            cycles (benches/model_read.sp)
+==========================  ============================================  =========================
+
+The column deck takes the read current from a 0 V source in series with the read cell's bitline
+pin, averaged from the wordline's 50% point to SAE's. The bitline capacitance is the charge that
+the cell drew over that window divided by the split at SAE, so it also holds the part of the wire
+that couples BL to BLB. The model's split therefore equals the deck's at the corner, and the
+model carries it to other windows and read currents.
+
+Each sigma is the sensitivity sum of the yield budget (Margin sigma), taken at the corner. Every
+device of the cell is moved in turn by plus and minus one sigma of each of the kit's four mismatch
+terms, read from the kit's mismatch library, and half the difference of the two margins is the
+device's share. The threshold is moved through the device's delvto, the mobility through its
+factuo, and W and L by their spreads, all with ``alter`` on the kit's own device, so that the
+netlist is the one signoff supplies. The margin's sigma is the root sum of squares of the 24
+shares. The amplifier's offset is moved by one sigma of each term of one device of each mirrored
+pair up to the output inverters (XMIN1, XMN1, XMP1, XMR1, XMR3, XMB1N and XMB1P), and its variance
+counts twice for the pair. The yield budget (Sense amplifier) shows that the mirror moves the
+offset by the same amount with the opposite sign, and that the devices after the output inverters,
+the tail and the capacitors add less than 0.3% of the variance.
+
+The model's read and write sigmas stand for the 30-sample mismatch runs of read_snm and
+write_margin only while they agree. For each corner the configuration holds the sampled sigma of
+each read lobe and of the write flip voltage, and the model's, as stretch rows, and a goal keeps
+each ratio of model to sampled sigma between 0.6 and 1.4.
+
+The figures below come from ``signoff sim signoff/badlane.toml model --corner tt,ss,ff,sf,fs -j 5
+--out build/work/model5`` on commit be8ce1e, and the sampled sigmas from the yield budget
+(Results). Every figure is from transistors: the whole-macro read with the extracted array, the
+block decks on the schematic.
+
+======  ======  ======  =======  =======  =======  ========  ========  =======
+Corner  Row     SAE     Read     Bitline  Split    Resolve   Output    Offset
+        (ns)    (ns)    (uA)     (fF)     (mV)     (ns)      (ns)      sigma
+                                                                       (mV)
+======  ======  ======  =======  =======  =======  ========  ========  =======
+tt      0.502   0.706   47.66    36.17    268.8    0.274     0.369     6.55
+ss      0.783   1.117   25.53    37.86    225.5    0.446     0.583     5.86
+ff      0.369   0.522   69.98    33.18    324.5    0.200     0.277     7.86
+sf      0.637   0.916   29.42    35.90    228.5    0.379     0.464     6.36
+fs      0.639   0.908   36.84    36.22    273.9    0.323     0.479     6.76
+======  ======  ======  =======  =======  =======  ========  ========  =======
+
+======  ========  ==========  ==========  ==========  ==========  ==========  ==========
+Corner  Read SNM  Lobe sigma  Lobe sigma  Write       Write       Write       Sampled
+        lobe      (model)     (sampled,   flip (mV)   sigma       sigma       sigma over
+        (mV)      (mV)        low/high)               (model)     (sampled)   model
+======  ========  ==========  ==========  ==========  ==========  ==========  ==========
+tt      231.1     14.53       16.7/13.2   440.2       21.13       20.7        0.91 to 1.15
+ss      252.7     14.55       16.5/12.6   316.2       21.89       21.8        0.87 to 1.13
+ff      177.2     14.79       17.1/14.0   577.7       20.51       18.3        0.89 to 1.16
+sf      222.6     14.59       16.8/12.9   351.3       21.34       21.0        0.88 to 1.15
+fs      173.6     14.31       16.5/12.8   440.1       20.92       20.3        0.89 to 1.15
+======  ========  ==========  ==========  ==========  ==========  ==========  ==========
+
+The two lobes of the nominal cell are equal, so the model gives one lobe sigma for both. The
+sampled sigmas of the two lobes lie on either side of it at every corner, by up to 18%, which is
+about the spread of a sigma taken from 30 samples (13%). The goals of each sign-off run judge the
+same ratios from that run's own samples.
 
 Agreement with the transistors
 ------------------------------
 
-This section follows.
+The model's access time is measured in Icarus by model/model_tb.sv from the clock edge to the
+change of Q on the slower of its two reads. The whole-macro read on transistors runs the same
+four cycles, a write of 0x5555 to word 0, its read, a write of 0xAAAA to word 15 and its read, on
+a quiet supply, and each read changes every Q. Its access is the clock edge to the last Q that
+crosses half the supply. The row model_agreement asks for an error of at most 15% at every corner.
+
+======  =============  ============  =========  ===========  ==========  ==========  ========
+Corner  Model access   Transistor    Error (%)  Read margin  Write       Sense       Leakage
+        (ns)           access (ns)              (sigma)      margin      margin      (nA a bit)
+                                                             (sigma)     (sigma)
+======  =============  ============  =========  ===========  ==========  ==========  ========
+tt      1.349          1.312         2.8        15.9         20.8        18.5        0.075
+ss      2.147          2.076         3.4        17.4         14.4        13.9        0.005
+ff      0.999          0.978         2.1        12.0         28.2        22.6        3.750
+sf      1.759          1.717         2.5        15.3         16.5        15.7        0.685
+fs      1.709          1.672         2.2        12.1         21.0        17.5        0.831
+======  =============  ============  =========  ===========  ==========  ==========  ========
+
+The model is 2% to 3.5% slow at every corner. The wordline's and SAE's 50% points in the
+whole-macro read lie within 4 ps of the column deck's at every corner (taken from that run's
+waveforms by a one-off script that is not kept), so the error lies in the amplifier's stages. From
+SAE to the last Q the macro takes 0.606 ns at tt and 0.959 ns at ss, where the amplifier deck
+gives 0.643 and 1.029 ns. The amplifier deck holds its input split fixed from SAE on, while in the
+macro the read cell goes on discharging its bitline as the latch decides. Whether that accounts
+for the difference was not checked. All three margins lie beyond the 5 sigma aim at every corner. The
+smallest are the read margin at ff (12.0 sigma), the write margin at ss (14.4 sigma) and the sense
+margin at ss (13.9 sigma), so the model's yield is 100% to the printed digits and fewer than 1e-24
+macros in a million fail at any corner (figure failing_ppm). The standby leakage at ff,
+3.75 nA a bit, lies within 2% of the leakage bench's 3.81 nA on the whole macro (CI run of
+commit 0027283, extracted array).
 
 A circuit fault seen by the model
 ---------------------------------
 
-This section follows.
+tests/faults/sense_pair_from_the_tail.patch draws the sense amplifier's input pair at the size of
+its tail device, 1.2/0.13 um, as if the line had been copied from the tail. The sense_offset_sigma
+row catches it, and signoff plants it at every sign-off run. The model sees it through the
+offset sigma, which the amplifier deck takes from the patched netlist, and through the sense
+margin.
+
+The figures with the fault come from ``signoff sim signoff/badlane.toml model --corner tt`` in a
+copy of commit be8ce1e with the patch applied (run folder build/work/fault_sa/build/model_tt),
+and those without it from the run of the table above. The 30-sample offset sigma comes from
+``signoff sim signoff/badlane.toml sense_offset --corner tt --samples 30`` in such a copy. All are
+at tt, on transistors.
+
+==================================  ===============  ===========
+Figure at tt                        Without fault    With fault
+==================================  ===============  ===========
+model offset sigma (mV)             6.55             14.84
+sense_offset, sigma of 30 (mV)      6.60             16.14
+model sense margin (sigma)          18.5             15.1
+model resolve at the split (ns)     0.274            0.261
+model access (ns)                   1.349            1.331
+transistor access (ns)              1.312            1.350
+==================================  ===============  ===========
+
+The offset sigma more than doubles and the model's sense margin falls by 3.4 sigma. The margin
+stays above 5 sigma, so its stretch row still passes, and it is the sense_offset_sigma row (at
+most 12 mV) that catches the fault. The whole-macro read became slower with the fault while the
+amplifier deck resolved 13 ps sooner, so the model's access error fell to 1.4% at tt. That
+difference was not looked into.
