@@ -244,7 +244,7 @@ each ratio of model to sampled sigma between 0.6 and 1.4.
 
 The figures below come from ``signoff sim signoff/badlane.toml model --corner tt,ss,ff,sf,fs -j 5
 --out build/work/model5`` on commit be8ce1e, and the sampled sigmas from the yield budget
-(Results). Every figure is from transistors: the whole-macro read with the extracted array, the
+(Results). ``signoff run signoff/badlane.toml`` on the same commit gave the same figures. Every figure is from transistors: the whole-macro read with the extracted array, the
 block decks on the schematic.
 
 ======  ======  ======  =======  =======  =======  ========  ========  =======
@@ -259,22 +259,22 @@ sf      0.637   0.916   29.42    35.90    228.5    0.379     0.464     6.36
 fs      0.639   0.908   36.84    36.22    273.9    0.323     0.479     6.76
 ======  ======  ======  =======  =======  =======  ========  ========  =======
 
-======  ========  ==========  ==========  ==========  ==========  ==========  ==========
-Corner  Read SNM  Lobe sigma  Lobe sigma  Write       Write       Write       Sampled
-        lobe      (model)     (sampled,   flip (mV)   sigma       sigma       sigma over
-        (mV)      (mV)        low/high)               (model)     (sampled)   model
-======  ========  ==========  ==========  ==========  ==========  ==========  ==========
-tt      231.1     14.53       16.7/13.2   440.2       21.13       20.7        0.91 to 1.15
-ss      252.7     14.55       16.5/12.6   316.2       21.89       21.8        0.87 to 1.13
-ff      177.2     14.79       17.1/14.0   577.7       20.51       18.3        0.89 to 1.16
-sf      222.6     14.59       16.8/12.9   351.3       21.34       21.0        0.88 to 1.15
-fs      173.6     14.31       16.5/12.8   440.1       20.92       20.3        0.89 to 1.15
-======  ========  ==========  ==========  ==========  ==========  ==========  ==========
+======  ========  ==========  ==========  ==========  ==========  ==========  ==================
+Corner  Read SNM  Lobe sigma  Lobe sigma  Write       Write       Write       Model over
+        lobe      (model)     (sampled,   flip (mV)   sigma       sigma       sampled (low,
+        (mV)      (mV)        low/high)               (model)     (sampled)   high, write)
+======  ========  ==========  ==========  ==========  ==========  ==========  ==================
+tt      231.1     14.53       16.7/13.2   440.2       21.13       20.7        0.87, 1.10, 1.02
+ss      252.7     14.55       16.5/12.6   316.2       21.89       21.8        0.88, 1.16, 1.01
+ff      177.2     14.79       17.1/14.0   577.7       20.51       18.3        0.86, 1.05, 1.12
+sf      222.6     14.59       16.8/12.9   351.3       21.34       21.0        0.87, 1.13, 1.02
+fs      173.6     14.31       16.5/12.8   440.1       20.92       20.3        0.87, 1.11, 1.03
+======  ========  ==========  ==========  ==========  ==========  ==========  ==================
 
-The two lobes of the nominal cell are equal, so the model gives one lobe sigma for both. The
-sampled sigmas of the two lobes lie on either side of it at every corner, by up to 18%, which is
-about the spread of a sigma taken from 30 samples (13%). The goals of each sign-off run judge the
-same ratios from that run's own samples.
+The last column gives the sigma agreement goals of ``signoff run signoff/badlane.toml`` on commit
+be8ce1e, which must lie between 0.6 and 1.4. The two lobes of the nominal cell are equal, so the
+model gives one lobe sigma for both, and the sampled sigmas of the two lobes lie on either side of
+it at every corner, by up to 16%. A sigma taken from 30 samples spreads by about 13%.
 
 Agreement with the transistors
 ------------------------------

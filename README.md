@@ -33,20 +33,21 @@ to VNW at VDD.
 
 ## Results
 
-The figures below come from the CI run of commit 0027283, whose `signoff run
-signoff/badlane.toml` ended SIGNOFF OPEN with only the parts listed in signoff/pending open, and
-whose `signoff run signoff/array.toml` ended SIGNOFF PASS (reports in build/signoff/NAME/report.json,
-corner tables in build/signoff/NAME/spec/). Mismatch rows take 30 fixed-seed samples at each
-corner. The netlist column says what was simulated. "extracted array" means the array and its ring
-as extracted from the drawn layout, with every other block on the schematic; the sign-off command
+The datasheet (doc/datasheet.rst) gives every figure at every corner. The table below follows it,
+with the value at tt and the worst corner. The figures come from `signoff run
+signoff/badlane.toml` on commit be8ce1e (reports in build/signoff/badlane/report.json, corner
+tables in build/signoff/badlane/spec/). Mismatch rows take 30 fixed-seed samples at each corner.
+The netlist column says what was simulated. "extracted array" means the array and its ring as
+extracted from the drawn layout, with every other block on the schematic; the sign-off command
 prints these rows as met on the schematic, because the column and row circuits are not drawn.
-"schematic" means transistor netlists alone, and the bitline_split bench adds the drawn array's
-wire as capacitors.
+"schematic" means transistor netlists alone, and "model" the timed SystemVerilog model with
+parameters that its bench measured on transistors at the same corner.
 
 | figure | limit | tt | worst | netlist | bench |
 |---|---|---|---|---|---|
 | read access, clock edge to last Q (ns) | at most 4.5, stretch 3.5 | 1.43 | 2.25 at ss | extracted array | checkerboard |
 | bit errors, checkerboard on the rippled supply, every row read twice | 0 | 0 | 0 at every corner | extracted array | checkerboard |
+| model access against a four-cycle read on transistors (%) | at most 15 | 2.8 | 3.4 at ss | model, extracted array | model |
 | bitline split at SAE, smallest of the pattern (mV) | at least 120 at sf | 255.5 | 213.5 at sf | extracted array | checkerboard |
 | checkerboard split over the bench's nominal | 0.9 to 1.1 | 0.951 | 0.918 at ff | both | checkerboard, bitline_split |
 | SAE after the wordline's 50% point, shortest window (ps) | at least 0 | 184 | 142 at ff | extracted array | checkerboard |
@@ -54,19 +55,22 @@ wire as capacitors.
 | clock edge to the wordline's 50% point, slowest row (ps) | stretch, at most 700 | 550 | 886 at ss, missed at ss, sf and fs | extracted array | checkerboard |
 | supply power, 125 MHz, reads and writes alternating (mW) | at most 0.8 | 0.359 | tt only | extracted array | power |
 | standby leakage at ff, 1.32 V, 85 C (nA a bit) | at most 4 | ff only | 3.81 at ff | extracted array | leakage |
-| bitline capacitance (fF) | at most 25 | 20.55 | 20.69 at ss | extracted array alone | bitline_cap |
+| bitline capacitance (fF) | at most 25 | 20.55 | 20.69 at ss | extracted array alone | bitline_cap (array.toml) |
 | read static noise margin, least of 30 samples (mV) | at least 90 | 193.6 | 137.7 at ff | schematic | read_snm |
 | write margin, nominal (mV) | at least 150 | 440 | 316 at ss | schematic | write_margin |
 | write margin, least of 30 samples (mV) | at least 150 | 392.7 | 267.1 at ss | schematic | write_margin |
 | bitline split at SAE, least of 30 samples (mV) | at least 80 | 233.8 | 184.2 at ss | schematic | bitline_split |
 | sense offset sigma, 30 samples (mV) | at most 12 | 6.60 | 7.95 at ff | schematic | sense_offset |
+| read, write and sense margins (sigma) | stretch, at least 5 | 15.9, 20.8, 18.5 | 12.0 read at ff, 14.4 write at ss, 13.9 sense at ss | model | model |
+| model sigma over the 30-sample sigma, read lobes and write | 0.6 to 1.4 | 0.87, 1.10, 1.02 | 0.86 (read, q low, ff) to 1.16 (read, q high, ss) | model, schematic | model, read_snm, write_margin |
+| self-test: runs that end wrong, unknown outputs in reset | 0, 0 | 0, 0 | no corner | model | bist |
+| self-test controller: setup and hold slack (ns), route violations | at least 0, 0 | 1.690, 0.106, 0 | slow and fast corners, 5% derate | sg13g2_stdcell, routed | bist_flow |
 
 The corners are tt (1.2 V, 27 C), ss (1.08 V, 0 C), ff (1.32 V, 85 C), sf and fs (1.08 V, 85 C).
-The array.toml run judges the bitline capacitance at tt, ss and ff only. The yield budget
-(doc/yield_budget.rst) compares the bitline split with the sense offset at each corner, and
-doc/crossings.rst, doc/ripple_sweep.rst and doc/extended_run.rst hold the runs outside CI. Still
-open are the timed model, the self-test controller and its flow, the last two planted faults and
-the datasheet, as signoff/pending lists them.
+The array.toml run (its figures from the CI run of commit 0027283) judges the bitline capacitance
+at tt, ss and ff only. The yield budget (doc/yield_budget.rst) compares the bitline split with the
+sense offset at each corner, doc/model.rst the model with the transistors, and doc/crossings.rst,
+doc/ripple_sweep.rst and doc/extended_run.rst hold the runs outside CI.
 
 ## Pins
 
@@ -87,9 +91,11 @@ neither RE nor WE, the cycle is idle: no wordline rises and no sense happens.
 
 ## Use
 
-You need ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with NumPy, a Python with
-the klayout module (`$PYTHON_EXE`, or `pip install klayout`) for the layout scripts, and the
-sign-off command `signoff`, which the project needs and does not contain. Only a `signoff run`
+You need ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with NumPy and matplotlib, a
+Python with the klayout module (`$PYTHON_EXE`, or `pip install klayout`) for the layout scripts,
+Icarus Verilog 13 for the model and the controller, OpenROAD-flow-scripts under `$FLOW_HOME` with
+Yosys, OpenROAD and KLayout for the controller's flow, and the sign-off command `signoff`, which
+the project needs and does not contain. Only a `signoff run`
 whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that fails is
 listed in signoff/pending.
 
@@ -98,8 +104,12 @@ listed in signoff/pending.
 | `make layout` | draws the array and its dummy ring into build/gds/array.gds | seconds |
 | `make rules` | the project's own check of LU.b and the wide-metal spacing rules on the drawn array | seconds |
 | `make checkerboard` | the checkerboard pattern at tt, access time and bit errors | up to about 30 minutes; the slowest corner took 28 CPU-minutes in CI |
+| `make model CORNER=ss` | the model bench at one corner: block decks, the model in Icarus and a four-cycle read on transistors | 10 minutes at tt and ff, about 30 at ss and fs |
+| `make bist` | the self-test controller around the model, its planted memory faults and its reset test | seconds |
+| `make flow` | the self-test controller through the kit's OpenROAD flow, timed at the slow and fast corners | about 2 minutes |
+| `make plots RUN=build/signoff/badlane` | the datasheet's plots from a sign-off run's folder | seconds |
 | `make sim BENCH=read_snm CORNER=sf` | one bench at one corner while designing | 1 to 10 minutes |
-| `make test` | the unit tests, the rules, `signoff run` on each configuration in signoff/, the pending list and each bench's CPU time | about 30 minutes on 8 cores |
+| `make test` | the unit tests, the rules, `signoff run` on each configuration in signoff/, the pending list and each bench's CPU time | about 40 minutes on 8 cores |
 | `make crossings` | each block's shortest bench at the crossings of the ranges (doc/crossings.rst) | about 30 minutes on 4 cores |
 | `make ripple-sweep` | a write and its read at eight phases of the supply ripple, five corners (doc/ripple_sweep.rst) | about an hour on 4 cores |
 | `make extended` | the full 16-word pattern on the extracted array at ss, in four parts side by side (doc/extended_run.rst) | about 80 minutes on 4 cores |
@@ -127,9 +137,12 @@ estimated wire load of 0.1 fF/um.
 | folder | content |
 |---|---|
 | spice/ | one block a file; array.sp and badlane.sp are typed out by their scripts |
+| model/ | the timed SystemVerilog model and its four-cycle testbench |
+| rtl/ | the March C- self-test controller |
+| flow/ | the controller's OpenROAD flow, constraints and timing script |
 | benches/ | ngspice testbenches, the deck writer and the waveform measurements |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | unit tests, their inputs in tests/cases/, planted faults in tests/faults/ |
 | layout/ | the array drawing, its pictures and the rule script |
 | sweeps/ | the configuration of the runs outside CI |
-| doc/ | yield budget, design review, design failures, crossings, ripple sweep, extended run |
+| doc/ | datasheet and its plot script, model, self-test controller and flow, yield budget, design review, design failures, crossings, ripple sweep, extended run |
