@@ -184,8 +184,9 @@ last run. The unit tests of its parsing and counting, which also run the testben
 copies of the controller and the whole bench once, run with
 ``python3 -m unittest tests/test_bist.py``.
 
-The last run of ``python3 benches/bist.py``, on the model in the working tree, passed all 20 runs
-and printed ``failures = 0`` and ``unknown_outputs = 0``.
+``python3 benches/bist.py`` on commit a2f8586 passed all 20 runs and printed ``failures = 0`` and
+``unknown_outputs = 0``, and the bist bench of ``signoff run signoff/badlane.toml`` on commit
+be8ce1e printed the same.
 
 ================  ========  ========================================  =========
 Run               Access    Result                                    Passed

@@ -114,8 +114,9 @@ setup and for hold, and any slew, capacitance or fanout violations.
 Results
 -------
 
-These come from ``python3 flow/bist_flow.py`` on rtl/bist.sv as it stands beside this page. The
-run took 1.1 minutes on 2 cores.
+These come from ``python3 flow/bist_flow.py`` on commit b25e662, which took 1.1 minutes on 2
+cores. The bist_flow bench of ``signoff run signoff/badlane.toml`` on commit be8ce1e printed the
+same three figures.
 
 ======  ================  ================
 Corner  Setup slack (ns)  Hold slack (ns)
