@@ -5,6 +5,7 @@ import dataclasses
 import os
 import pathlib
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -327,7 +328,14 @@ def main():
         print(f"bist: {tally.unfinished} runs did not reach done within the cycle limit",
               file=sys.stderr)
         return 1
+    print(f"bist: cpu time {cpu_seconds():.1f} s")
     return 0
+
+
+def cpu_seconds():
+    """CPU time of this script and the simulators it ran, for CI's table of bench times."""
+    used = (resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN))
+    return sum(usage.ru_utime + usage.ru_stime for usage in used)
 
 
 if __name__ == "__main__":

@@ -5,6 +5,7 @@ import math
 import os
 import pathlib
 import re
+import resource
 import subprocess
 import sys
 
@@ -728,6 +729,8 @@ def main():
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    used = (resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN))
+    progress(f"cpu time {sum(usage.ru_utime + usage.ru_stime for usage in used):.1f} s")
     return 0
 
 

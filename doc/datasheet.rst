@@ -175,6 +175,7 @@ Plots
 
 .. image:: array_layout.png
 
-Each plot names the run it was drawn from. doc/plots.py draws the first three from a sign-off
+Each plot names the run it was drawn from: the corner and distribution plots the sign-off run, and
+the butterfly the CI run of commit ea1dcc6, the first to run the nominal read SNM. doc/plots.py draws the first three from a sign-off
 run's folder (``make plots RUN=build/signoff/badlane``), and layout/plot.py draws the array from
 build/gds/array.gds.

@@ -6,7 +6,8 @@ import re
 import sys
 
 PATTERNS = (re.compile(r"Total elapsed time \(seconds\) = ([0-9.eE+-]+)"),
-            re.compile(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)"))
+            re.compile(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)"),
+            re.compile(r"^[\w ]+: cpu time ([0-9.]+) s$", re.M))
 
 
 def run_seconds(log):
@@ -20,7 +21,8 @@ def run_seconds(log):
 
 def main(argv):
     root = pathlib.Path(argv[1] if len(argv) > 1 else "build/signoff")
-    logs = sorted(root.glob("*/spec/*/*/run.log"))
+    # plain decks leave run.log, command benches command.log with their own CPU line
+    logs = sorted(list(root.glob("*/spec/*/*/run.log")) + list(root.glob("*/spec/*/*/command.log")))
     if not logs:
         print(f"no ngspice run logs under {root}")
         return 1

@@ -109,7 +109,7 @@ listed in signoff/pending.
 | `make flow` | the self-test controller through the kit's OpenROAD flow, timed at the slow and fast corners | about 2 minutes |
 | `make plots RUN=build/signoff/badlane` | the datasheet's plots from a sign-off run's folder | seconds |
 | `make sim BENCH=read_snm CORNER=sf` | one bench at one corner while designing | 1 to 10 minutes |
-| `make test` | the unit tests, the rules, `signoff run` on each configuration in signoff/, the pending list and each bench's CPU time | about 40 minutes on 8 cores |
+| `make test` | the unit tests, the rules, `signoff run` on each configuration in signoff/, the pending list and each bench's CPU time | about an hour on 8 cores; the model bench at ss and fs takes the longest |
 | `make crossings` | each block's shortest bench at the crossings of the ranges (doc/crossings.rst) | about 30 minutes on 4 cores |
 | `make ripple-sweep` | a write and its read at eight phases of the supply ripple, five corners (doc/ripple_sweep.rst) | about an hour on 4 cores |
 | `make extended` | the full 16-word pattern on the extracted array at ss, in four parts side by side (doc/extended_run.rst) | about 80 minutes on 4 cores |
