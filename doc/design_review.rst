@@ -90,8 +90,10 @@ The table keeps each case, its fix and the test or run that covers it.
        8 to 30 CPU-minutes.
      - minor
      - Time step of 10 ps, .save of the measured nodes only, a ten-cycle pattern and a
-       four-cycle read in the model bench.
-     - CI prints each bench's CPU time.
+       four-cycle read in the model bench. CI still takes about an hour, because the
+       model bench's read is slow at ss and fs (CI over its time aim with the model
+       bench, in the design failures).
+     - CI prints each bench's CPU time, the command benches' included.
    * - 8
      - Input setup and hold were undefined. LE closes some time after the clock edge, so
        a controller flop that changes A soon after the same edge can land a write in the

@@ -247,3 +247,17 @@ rest of each wire to ground. Its nominal split fell to 268.8 mV at tt, 225.5 at 
 tt,ss,ff,sf,fs --samples 0``, schematic with the drawn array's wire as capacitors). The CI run of
 commit 0027283 then put the checkerboard at 0.918 to 1.030 times the bench, and all five goals
 passed.
+
+CI over its time aim with the model bench
+-----------------------------------------
+
+With the model bench added, CI on a clean clone took 57 minutes (commit ea1dcc6), against an aim
+of 30. The model bench's four-cycle read of the whole macro took 1288 s of analysis at ss and
+1705 s at fs in ``signoff run signoff/badlane.toml`` on commit be8ce1e, against 370 s at tt,
+while the ten-cycle checkerboard took 1079 s at ss in the same run. signoff started the model
+bench only after the checkerboard and mismatch runs, about 25 minutes into the run, so its slow
+corners ended the run. Two attempts were made. Listing the model bench first in the
+configuration did not change when it started (CI run of ea1dcc6). The progress stops of the deck
+were taken out in a copy of the ss deck, which then took 1305 s against 1389 s with them, run side
+by side, so they are kept. The cause of the slow read at ss and fs is not found, and CI stays
+within its 120-minute stop.
