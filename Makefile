@@ -8,7 +8,7 @@ CORNER ?= tt
 
 GENERATED := build/generated
 
-.PHONY: all netlists update checkerboard sim model bist flow plots crossings ripple-sweep extended unit test signoff pending cpu clean
+.PHONY: all netlists update checkerboard sim model bist flow plots crossings ripple-sweep wiring extended unit test signoff pending cpu clean
 
 all: netlists
 
@@ -16,30 +16,44 @@ all: netlists
 netlists:
 	$(PYTHON) spice/make_array.py netlist --output $(GENERATED)/spice/array.sp
 	$(PYTHON) spice/make_badlane.py $(GENERATED)/spice/badlane.sp
+	$(PYTHON) spice/make_core.py --output $(GENERATED)/spice/core.sp
 	$(PYTHON) benches/make_benches.py --folder $(GENERATED)/benches
 
 # Array layout, drawn by the Python that has the klayout module
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 .PHONY: layout rules
+# Each drawn block has its own script, and the core script places the array and its column
+# slices from their GDS files, so it comes last.
+DRAWN_BLOCKS := array precharge write_driver
+DRAWN_GDS := $(foreach block,$(DRAWN_BLOCKS),build/gds/$(block).gds)
 layout:
-	$(LAYOUT_PYTHON) layout/array.py --output build/gds/array.gds
+	@for block in $(DRAWN_BLOCKS); do \
+	  $(LAYOUT_PYTHON) layout/$$block.py --output build/gds/$$block.gds || exit 1; \
+	done
 
-# LU.b and the wide-metal spacing rules, measured on the drawn array by the project's own script
+# LU.b and the wide-metal spacing rules, measured on every drawn GDS by the project's own script
 rules: layout
-	$(LAYOUT_PYTHON) layout/rules.py build/gds/array.gds
+	@for gds in $(DRAWN_GDS); do \
+	  echo "== rules of $$gds"; $(LAYOUT_PYTHON) layout/rules.py $$gds || exit 1; \
+	done
 
 # Rewrite the committed netlists and decks after a change to their scripts
 update:
 	$(PYTHON) spice/make_array.py netlist
 	$(PYTHON) spice/make_badlane.py
+	$(PYTHON) spice/make_core.py
 	$(PYTHON) benches/make_benches.py
 
-# Main job: the checkerboard at one corner
-checkerboard: netlists
-	$(SIGNOFF) sim signoff/badlane.toml checkerboard --corner $(CORNER)
+# Main job: the checkerboard at one corner (about 20 minutes). The deck prints a line to its log
+# every two cycles, and this target passes each one on as it comes.
+checkerboard: netlists layout
+	@echo "checkerboard at $(CORNER), figures in build/checkerboard/spec/table.md"
+	@$(PYTHON) scripts/follow.py --logs 'build/checkerboard/spec/checkerboard/*/run.log' \
+	  --prefix 'checkerboard: ' -- $(SIGNOFF) sim signoff/badlane.toml checkerboard --corner $(CORNER) \
+	  --out build/checkerboard
 
 # One bench at one corner, e.g. make sim BENCH=read_snm CORNER=sf
-sim: netlists
+sim: netlists layout
 	$(SIGNOFF) sim signoff/badlane.toml $(BENCH) --corner $(CORNER)
 
 # Model bench at one corner: block decks, the model in Icarus and a four-cycle read on transistors
@@ -74,23 +88,24 @@ ripple-sweep: netlists layout
 	@echo "ripple sweep: write_read at $(RIPPLE_PHASES), table in build/ripple/spec/table.md"
 	$(SIGNOFF) sim sweeps/crossings.toml write_read --corner tt,ss,ff,sf,fs --at ripple_delay=$(RIPPLE_PHASES) -j $(JOBS) --out build/ripple
 
+# A write and its read at ss and sf with every extracted wire capacitance times 1.2, because the
+# corners' cap keys do not move Magic's wire capacitance (about 10 minutes on 2 cores)
+DRAWN_CELLS := array precharge write_driver
+wiring: netlists layout
+	@echo "wiring spread: write_read at ss and sf, wire capacitance times 1.2, table in build/wiring/run/spec/table.md"
+	@for cell in $(DRAWN_CELLS); do $(SIGNOFF) extract signoff/$$cell.toml $$cell || exit 1; done
+	$(PYTHON) scripts/scale_wiring.py --factor 1.2 --output build/wiring $(foreach cell,$(DRAWN_CELLS),build/extracted/$(cell).spice)
+	$(SIGNOFF) sim sweeps/wiring.toml write_read --corner ss,sf -j 2 --out build/wiring/run
+
 # The full 16-word pattern on the extracted array at ss, in four parts of 16 cycles side by side
 # (about 80 minutes on 4 cores). Each deck prints a line to its log every four cycles, and this
 # target passes each one on as it comes.
 EXTENDED_BENCHES := extended_1 extended_2 extended_3 extended_4
-EXTENDED_LOGS := $(foreach bench,$(EXTENDED_BENCHES),build/extended/spec/$(bench)/ss/run.log)
 extended: netlists layout
 	@echo "extended run: 64 cycles at ss in four parts, about 80 minutes on 4 cores, figures in build/extended/spec/table.md"
-	@rm -rf build/extended
-	@mkdir -p build; : > build/extended.printed
-	@$(SIGNOFF) sim sweeps/crossings.toml $(EXTENDED_BENCHES) --corner ss -j 4 --out build/extended & pid=$$!; \
-	  while kill -0 $$pid 2>/dev/null; do \
-	    sleep 15; \
-	    cat $(EXTENDED_LOGS) 2>/dev/null | grep '^extended part ' | sort > build/extended.seen || true; \
-	    comm -13 build/extended.printed build/extended.seen; \
-	    mv build/extended.seen build/extended.printed; \
-	  done; \
-	  wait $$pid
+	@$(PYTHON) scripts/follow.py --logs 'build/extended/spec/extended_*/ss/run.log' \
+	  --prefix 'extended part ' --every 15 -- \
+	  $(SIGNOFF) sim sweeps/crossings.toml $(EXTENDED_BENCHES) --corner ss -j 4 --out build/extended
 
 # Project tests, then sign-off
 unit:

@@ -45,7 +45,9 @@ SPLIT_AFTER_NS = 2.5
 MACRO_OPTIONS = [
     "* Skip the direct Newton solve of the operating point, which fails at ss and 0 C and",
     "* leaves gmin stepping to crawl from its end.",
-    ".option method=gear reltol=1e-4 noopiter",
+    "* Solve with KLU. Sparse 1.3 reorders its matrix where a pivot grows small, and at ss and fs",
+    "* its new order carried five times the fill-in, so each factorization took twelve times as long.",
+    ".option method=gear reltol=1e-4 noopiter klu",
 ]
 
 # Cycles of each pattern: (operation, row, word), operation read, write or both
@@ -91,6 +93,8 @@ for _inverse in (False, True):
 EXTENDED_PARTS = 4
 # Each deck prints a line to its log every four cycles
 EXTENDED_PROGRESS_CYCLES = 4
+# The checkerboard prints a line every two cycles
+CHECKERBOARD_PROGRESS_CYCLES = 2
 POWER = []
 for _index in range(5):
     _row = (5 * _index) % WORDS
@@ -250,7 +254,8 @@ def storage_vectors(rows=(0, WORDS - 1)):
 
 def read_vectors():
     """What the measurements of rows 0 and 15 need from a whole-macro run."""
-    return (["v(CLK)", "v(xmacro.sae)", "v(xmacro.pch_b)", "v(xmacro.wl0)", "v(xmacro.wl15)"]
+    return (["v(CLK)", "v(xmacro.sae)", "v(xmacro.pch_b)", "v(xmacro.wde)", "v(xmacro.wl0)",
+             "v(xmacro.wl15)"]
             + [f"v(Q{bit})" for bit in range(BITS)]
             + [f"v(xmacro.bl{bit})" for bit in range(BITS)]
             + [f"v(xmacro.blb{bit})" for bit in range(BITS)]
@@ -297,7 +302,10 @@ def checkerboard(vdd_value=1.2):
     lines += ["", "* macro", f"Xmacro {macro_pins} VDD 0 badlane", ""]
     lines += initial_state(vdd_value)
     lines += ["", ".save " + " ".join(vectors), ""]
-    lines += control_block(stop, vectors, "pattern")
+    progress = [(edge_ns(cycle), f"checkerboard: {cycle} of {len(pattern)} cycles simulated")
+                for cycle in range(CHECKERBOARD_PROGRESS_CYCLES, len(pattern),
+                                   CHECKERBOARD_PROGRESS_CYCLES)]
+    lines += control_block(stop, vectors, "pattern", progress)
     lines += [".end", ""]
     return "\n".join(lines)
 
@@ -361,7 +369,7 @@ def extended(index, vdd_value=1.2):
     stop = edge_ns(len(pattern))
     macro_pins = " ".join(pin_list())
     rows = range(WORDS)
-    vectors = (["v(CLK)", "v(xmacro.sae)", "v(xmacro.pch_b)"]
+    vectors = (["v(CLK)", "v(xmacro.sae)", "v(xmacro.pch_b)", "v(xmacro.wde)"]
                + [f"v(xmacro.wl{row})" for row in rows]
                + [f"v(Q{bit})" for bit in range(BITS)]
                + [f"v(xmacro.bl{bit})" for bit in range(BITS)]

@@ -117,12 +117,14 @@ def checkerboard(waves, vdd, pattern, storage=None):
                   storage or plan.expected_storage())
     sae = vector(waves, "v(xmacro.sae)")
     precharge = vector(waves, "v(xmacro.pch_b)")
+    write_enable = vector(waves, "v(xmacro.wde)")
 
     access = []
     splits = []
     gaps = []
     delays = []
     windows = []
+    enables = []
     errors = 0
     for cycle, ((operation, row, word), edge) in enumerate(zip(pattern, edges)):
         end = edge + period - SAMPLE_BEFORE_EDGE_NS * 1e-9
@@ -159,14 +161,26 @@ def checkerboard(waves, vdd, pattern, storage=None):
         delays.append(rise - edge)
         if operation == "read":
             windows.append(fire - rise)
+        # The precharge PMOS conducts from about VDD - |Vtp|, so precharge counts as off only
+        # above 90% of the supply and as on from the moment PCH_B falls below it.
         low = first_crossing(time, wordline, 0.1 * vdd, False, rise, end)
-        on = first_crossing(time, precharge, vdd / 2, False, edge, end)
+        on = first_crossing(time, precharge, 0.9 * vdd, False, edge, end)
         if low is None or on is None:
             raise MeasurementError(f"wordline {row} or precharge did not turn in cycle {cycle}")
         gaps.append(on - low)
 
+        if operation != "read":
+            off = first_crossing(time, precharge, 0.9 * vdd, True, edge, end)
+            enable = first_crossing(time, write_enable, 0.1 * vdd, True, edge, end)
+            if off is None or enable is None:
+                raise MeasurementError(f"precharge never turned off or write enable never rose "
+                                       f"in write cycle {cycle}")
+            enables.append(enable - off)
+
     if not access:
         raise MeasurementError("no read produced an output edge")
+    if not enables:
+        raise MeasurementError("the pattern has no write cycle to time write enable in")
     return {
         "access_ns": max(access) * 1e9,
         "bit_errors": errors,
@@ -174,6 +188,7 @@ def checkerboard(waves, vdd, pattern, storage=None):
         "wl_off_to_precharge_ps": min(gaps) * 1e12,
         "wl_delay_ps": max(delays) * 1e12,
         "sae_after_wl_ps": min(windows) * 1e12,
+        "precharge_off_to_wde_ps": min(enables) * 1e12,
     }
 
 

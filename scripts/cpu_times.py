@@ -40,6 +40,13 @@ def main(argv):
     print(f"{'configuration':14} {'bench':16} {'runs':>5} {'cpu min':>8} {'longest s':>10} {'untimed':>8}")
     for (config, bench), (runs, total, longest, untimed) in sorted(table.items()):
         print(f"{config:14} {bench:16} {runs:5d} {total / 60:8.1f} {longest:10.1f} {untimed:8d}")
+
+    # add up every timed run
+    runs = sum(entry[0] for entry in table.values())
+    total = sum(entry[1] for entry in table.values())
+    longest = max(entry[2] for entry in table.values())
+    untimed = sum(entry[3] for entry in table.values())
+    print(f"{'all':14} {'all':16} {runs:5d} {total / 60:8.1f} {longest:10.1f} {untimed:8d}")
     return 0
 
 

@@ -38,11 +38,16 @@ XNW4 wlen_2 wlen_1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XPW5 WLEN wlen_2 VDD VDD sg13_lv_pmos w=3u l=0.13u   ; sixteen row gates and the decoder wire
 XNW5 WLEN wlen_2 VSS VSS sg13_lv_nmos w=1.2u l=0.13u
 
-* write enable, WDE = ck and WE, as deep as WLEN
-XPD1 wde_b ck VDD VDD sg13_lv_pmos w=0.6u l=0.13u    ; same depth as WLEN, so the drivers never lead the wordline by much
+* write enable, WDE = ck and WE and PCH_B
+* PCH_B itself enters the gate, so the write drivers cannot turn on before precharge is off at
+* any corner. With ck and WE alone the two paths were equally deep and WDE reached 10% about
+* 60 ps before PCH_B reached 90%.
+XPD1 wde_b ck VDD VDD sg13_lv_pmos w=0.6u l=0.13u    ; three-input NAND, WDE then follows in three stages
 XPD2 wde_b WE VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XND1 wde_b ck wde_n VSS sg13_lv_nmos w=0.6u l=0.13u
-XND2 wde_n WE VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+XPD6 wde_b PCH_B VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XND6 wde_b PCH_B wde_n VSS sg13_lv_nmos w=0.8u l=0.13u   ; PCH_B rises last, so it sits next to the output
+XND1 wde_n ck wde_m VSS sg13_lv_nmos w=0.8u l=0.13u      ; wider for the stack of three
+XND2 wde_m WE VSS VSS sg13_lv_nmos w=0.8u l=0.13u
 XPD3 wde_1 wde_b VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XND3 wde_1 wde_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XPD4 wde_2 wde_1 VDD VDD sg13_lv_pmos w=1.5u l=0.13u

@@ -9,7 +9,8 @@ XMP1 BL PCH_B VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 XMP2 BLB PCH_B VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 
 * equaliser
-* Brings the lines within 10 mV of each other in 0.84 ns at ss.
+* Brings the lines within 10 mV of each other in 0.84 ns at ss, and in 0.46 ns after PCH_B
+* falls with the drawn cell on the extracted array, against the 4 ns low phase.
 XMEQ BL PCH_B BLB VDD sg13_lv_pmos w=0.5u l=0.13u
 
 .ends precharge

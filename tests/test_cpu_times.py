@@ -41,6 +41,9 @@ class CpuTimes(unittest.TestCase):
         # a command that printed no CPU time is counted as untimed, not as zero
         self.assertEqual(rows[("badlane", "bist")], ["1", "0.0", "0.0", "1"])
 
+        # the last row adds up every configuration and bench
+        self.assertEqual(rows[("all", "all")], ["4", "16.0", "600.0", "1"])
+
     def test_no_logs_fails(self):
         code, _ = table({"badlane/spec/notes.txt": "nothing\n"})
         self.assertEqual(code, 1)

@@ -42,6 +42,9 @@ class Pattern:
         waves["v(clk)"] = sum(ramp(time, edge, edge + half, 0, VDD) for edge in self.edges)
         waves["v(xmacro.pch_b)"] = sum(ramp(time, edge + 0.1 * NS, edge + half + 0.6 * NS, 0, VDD)
                                        for edge in self.edges)
+        waves["v(xmacro.wde)"] = sum(
+            ramp(time, edge + 0.3 * NS, edge + half, 0, VDD)
+            for edge, cycle in zip(self.edges, self.pattern) if cycle[0] != "read")
         waves["v(xmacro.sae)"] = sum(
             ramp(time, edge + 0.9 * NS, edge + half, 0, VDD)
             for edge, cycle in zip(self.edges, self.pattern) if cycle[0] == "read")
@@ -188,7 +191,8 @@ class CheckerboardTest(unittest.TestCase):
         self.assertAlmostEqual(figures["access_ns"], 1.0, delta=0.02)
         self.assertEqual(figures["bit_errors"], 0)
         self.assertAlmostEqual(figures["split_mv"], 60, delta=6)
-        self.assertAlmostEqual(figures["wl_off_to_precharge_ps"], 260, delta=5)
+        self.assertAlmostEqual(figures["wl_off_to_precharge_ps"], 220, delta=5)
+        self.assertAlmostEqual(figures["precharge_off_to_wde_ps"], 120, delta=5)
 
     def test_wordline_delay(self):
         print("checkerboard: the slowest wordline sets the delay, whichever row it is")
@@ -259,6 +263,53 @@ class CheckerboardTest(unittest.TestCase):
             for edge, cycle in zip(pattern.edges, plan.CHECKERBOARD) if cycle[1] == 15)
         figures = waveforms.checkerboard(pattern.waves, VDD, plan.CHECKERBOARD)
         self.assertLess(figures["wl_off_to_precharge_ps"], -200)
+
+    def test_precharge_on_at_ninety_percent(self):
+        print("checkerboard: precharge counts as on once PCH_B falls below 90% of the supply")
+        pattern = Pattern()
+        half = plan.PERIOD_NS / 2 * NS
+        # a slow PCH_B fall, 1 ns from rail to rail: 90% comes 400 ps ahead of 50%
+        pattern.waves["v(xmacro.pch_b)"] = sum(
+            ramp(pattern.time, edge + 0.1 * NS, edge + half + 0.9 * NS, 0, VDD, width=1.0 * NS)
+            for edge in pattern.edges)
+        figures = waveforms.checkerboard(pattern.waves, VDD, plan.CHECKERBOARD)
+        self.assertAlmostEqual(figures["wl_off_to_precharge_ps"], 160, delta=5)
+
+    def test_write_enable_window(self):
+        print("checkerboard: write enable after precharge is off, the shortest window of any write")
+        writes = [cycle for cycle, (operation, _, _) in enumerate(plan.CHECKERBOARD)
+                  if operation != "read"]
+        half = plan.PERIOD_NS / 2 * NS
+        for early in (writes[0], writes[-1]):
+            pattern = Pattern()
+            edge = pattern.edges[early]
+            pattern.waves["v(xmacro.wde)"] = pattern.waves["v(xmacro.wde)"] + (
+                ramp(pattern.time, edge + 0.2 * NS, edge + half, 0, VDD)
+                - ramp(pattern.time, edge + 0.3 * NS, edge + half, 0, VDD))
+            figures = waveforms.checkerboard(pattern.waves, VDD, plan.CHECKERBOARD)
+            self.assertAlmostEqual(figures["precharge_off_to_wde_ps"], 20, delta=5)
+
+    def test_write_enable_ahead_of_precharge(self):
+        print("checkerboard: write enable ahead of precharge off gives a negative window")
+        pattern = Pattern()
+        edge = pattern.edges[1]
+        half = plan.PERIOD_NS / 2 * NS
+        pattern.waves["v(xmacro.wde)"] = pattern.waves["v(xmacro.wde)"] + (
+            ramp(pattern.time, edge + 0.05 * NS, edge + half, 0, VDD)
+            - ramp(pattern.time, edge + 0.3 * NS, edge + half, 0, VDD))
+        figures = waveforms.checkerboard(pattern.waves, VDD, plan.CHECKERBOARD)
+        self.assertAlmostEqual(figures["precharge_off_to_wde_ps"], -130, delta=5)
+
+    def test_write_enable_missing(self):
+        print("checkerboard: no write enable vector, or one that never rises, fails")
+        pattern = Pattern()
+        del pattern.waves["v(xmacro.wde)"]
+        with self.assertRaises(waveforms.MeasurementError):
+            waveforms.checkerboard(pattern.waves, VDD, plan.CHECKERBOARD)
+        pattern = Pattern()
+        pattern.waves["v(xmacro.wde)"][:] = 0.0
+        with self.assertRaisesRegex(waveforms.MeasurementError, "write enable"):
+            waveforms.checkerboard(pattern.waves, VDD, plan.CHECKERBOARD)
 
     def test_storage_between_rails(self):
         print("checkerboard: a cell at mid-supply as the window opens fails")

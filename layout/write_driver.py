@@ -1,0 +1,210 @@
+#!/usr/bin/env python3
+# Badlane column write driver layout
+
+import argparse
+import os
+import sys
+
+import klayout.db as db
+
+CELL = "write_driver"
+HERE = os.path.dirname(os.path.abspath(__file__))
+DEFAULT_OUTPUT = os.path.join(os.path.dirname(HERE), "build", "gds", f"{CELL}.gds")
+
+# Cell outline and the Metal2 lines that pass through it (um)
+WIDTH = 2.06
+HEIGHT = 3.54
+VSS_X = 0.0
+BL_X = 0.48
+BLB_X = 1.27
+VDD_X = WIDTH
+
+# Horizontal Metal1 rails and bus, edge to edge (bottom, top)
+VDD_RAIL = (0.09, 0.33)
+WDE_BUS = (0.51, 0.75)
+VSS_RAIL = (3.17, HEIGHT)
+
+# Ports in the order of spice/write_driver.sp, each labelled at (x, y)
+PORTS = ("BL", "BLB", "D", "DB", "WDE", "VSS")
+BL_PIN = (BL_X, HEIGHT - 0.10)
+BLB_PIN = (BLB_X, HEIGHT - 0.10)
+D_PIN = (1.805, 1.06)
+DB_PIN = (0.255, 1.27)
+WDE_PIN = (1.03, 0.63)
+VSS_PIN = (1.03, 3.36)
+PINS = {"BL": BL_PIN, "BLB": BLB_PIN, "D": D_PIN, "DB": DB_PIN, "WDE": WDE_PIN, "VSS": VSS_PIN}
+
+LAYERS = {
+    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "metal1": (8, 0), "metal1_pin": (8, 2),
+    "metal1_text": (8, 25), "via1": (19, 0), "metal2": (10, 0), "metal2_pin": (10, 2),
+    "metal2_text": (10, 25), "psd": (14, 0), "boundary": (189, 4),
+}
+
+# Device sizes from spice/write_driver.sp (um)
+ENABLE_WIDTH = 0.8
+DATA_WIDTH = 1.6
+GATE_LENGTH = 0.13
+
+# Stacks (um)
+# Each stack runs from its VSS contact on a cell edge, shared with the mirrored neighbour, through
+# the data and enable gates to its bitline contact. The BL stack sits higher than the BLB stack so
+# that their narrow enable ends, which overlap in x, clear each other in y. The gap between the
+# two gates of a stack leaves room for a gate contact beside the other gate.
+BL_STACK = 1.49
+BLB_STACK = 1.28
+DB_GATE = 0.19
+BL_ENABLE_GATE = 0.62
+BL_CONTACT_X = 0.94
+BL_END = 1.09
+BL_STEP = 0.55
+D_GATE = WIDTH - DB_GATE - GATE_LENGTH
+BLB_ENABLE_GATE = WIDTH - BL_ENABLE_GATE - GATE_LENGTH
+BLB_CONTACT_X = WIDTH - BL_CONTACT_X
+BLB_END = WIDTH - BL_END
+BLB_STEP = WIDTH - BL_STEP
+SUBSTRATE_TIE = (3.21, 3.51)
+
+
+def layer(layout, name):
+    number, datatype = LAYERS[name]
+    return layout.layer(number, datatype)
+
+
+def box(cell, layout, name, x1, y1, x2, y2):
+    cell.shapes(layer(layout, name)).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def square(cell, layout, name, x, y, size):
+    box(cell, layout, name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def draw(layout):
+    cell = layout.create_cell(CELL)
+
+    def add(kind, x1, y1, x2, y2):
+        box(cell, layout, kind, x1, y1, x2, y2)
+
+    def contact(x, y):
+        square(cell, layout, "cont", x, y, 0.16)
+
+    def via(x, y):
+        square(cell, layout, "via1", x, y, 0.19)
+
+    bl_top = BL_STACK + DATA_WIDTH
+    blb_top = BLB_STACK + DATA_WIDTH
+
+    # draw the BL stack, enable end on top
+    add("activ", VSS_X - 0.15, BL_STACK, BL_STEP, bl_top)
+    add("activ", BL_STEP, bl_top - ENABLE_WIDTH, BL_END, bl_top)
+
+    # draw the BLB stack, enable end at the bottom
+    add("activ", BLB_STEP, BLB_STACK, VDD_X + 0.15, blb_top)
+    add("activ", BLB_END, BLB_STACK, BLB_STEP, BLB_STACK + ENABLE_WIDTH)
+
+    # draw the data gates, each with its contact below its stack
+    # Each pad's Metal1 grows away from the source column beside it, to reach the minimum area.
+    pads = ((DB_GATE, BL_STACK, DB_PIN, (0.175, 1.06, 0.485, 1.40)),
+            (D_GATE, BLB_STACK, D_PIN, (1.525, 0.93, 1.885, 1.19)))
+    for gate, stack, pin, pad in pads:
+        add("poly", gate, stack - 0.37, gate + GATE_LENGTH, stack + DATA_WIDTH + 0.18)
+        x, y = pin
+        add("poly", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+        contact(x, y)
+        add("metal1", *pad)
+
+    # draw the enable gates down to a poly plate under the WDE bus
+    add("poly", BL_ENABLE_GATE, WDE_BUS[0] - 0.03, BL_ENABLE_GATE + GATE_LENGTH, bl_top + 0.18)
+    add("poly", BLB_ENABLE_GATE, WDE_BUS[0] - 0.03, BLB_ENABLE_GATE + GATE_LENGTH,
+        BLB_STACK + ENABLE_WIDTH + 0.18)
+    add("poly", BL_ENABLE_GATE, WDE_BUS[0] - 0.03, BLB_ENABLE_GATE + GATE_LENGTH, BLB_STACK - 0.18)
+    for x in (0.85, 1.21):
+        contact(x, sum(WDE_BUS) / 2)
+
+    # run the rails and the WDE bus edge to edge
+    # The cell has no VDD port, so the VDD rail and line carry only the slice's VDD and float in
+    # the cell's own extraction.
+    for low, high in (VDD_RAIL, WDE_BUS, VSS_RAIL):
+        add("metal1", 0.0, low, WIDTH, high)
+    add("metal1", VDD_X - 0.145, VDD_RAIL[0], VDD_X + 0.145, VDD_RAIL[1])
+    via(VDD_X, sum(VDD_RAIL) / 2)
+
+    # strap the BL stack's sources to the VSS line and the rail
+    for y in (1.70, 2.10, 2.50, 2.90):
+        contact(VSS_X, y)
+    add("metal1", VSS_X - 0.105, 1.57, VSS_X + 0.105, VSS_RAIL[1])
+    for y in (1.90, 2.70):
+        via(VSS_X, y)
+
+    # strap the BLB stack's sources up to the rail
+    # This column runs under the VDD line, so it reaches VSS through the rail alone.
+    for y in (1.48, 1.88, 2.28, 2.68):
+        contact(VDD_X, y)
+    add("metal1", VDD_X - 0.08, 1.35, VDD_X + 0.08, VSS_RAIL[1])
+
+    # tie the substrate under the rail beside the BLB stack's source
+    add("activ", VDD_X - 0.22, SUBSTRATE_TIE[0], VDD_X + 0.22, SUBSTRATE_TIE[1])
+    add("psd", VDD_X - 0.36, SUBSTRATE_TIE[0] - 0.03, VDD_X + 0.36, HEIGHT)
+    contact(VDD_X, sum(SUBSTRATE_TIE) / 2)
+
+    # take BL from its contacts across to its line
+    bl_middle = bl_top - ENABLE_WIDTH / 2
+    for y in (bl_middle - 0.17, bl_middle + 0.17):
+        contact(BL_CONTACT_X, y)
+    add("metal1", BL_CONTACT_X - 0.08, bl_middle - 0.30, BL_CONTACT_X + 0.08, bl_middle + 0.30)
+    add("metal1", BL_X - 0.145, bl_middle - 0.105, BL_CONTACT_X + 0.08, bl_middle + 0.105)
+    via(BL_X, bl_middle)
+
+    # take BLB from its contacts across to its line
+    blb_middle = BLB_STACK + ENABLE_WIDTH / 2
+    for y in (blb_middle - 0.17, blb_middle + 0.17):
+        contact(BLB_CONTACT_X, y)
+    add("metal1", BLB_CONTACT_X - 0.08, blb_middle - 0.30, BLB_X + 0.105, blb_middle + 0.30)
+    via(BLB_X, blb_middle)
+
+    # run the Metal2 lines through the cell
+    for x, half in ((VSS_X, 0.12), (BL_X, 0.10), (BLB_X, 0.10), (VDD_X, 0.12)):
+        add("metal2", x - half, 0.0, x + half, HEIGHT)
+
+    add("boundary", 0.0, 0.0, WIDTH, HEIGHT)
+    return cell
+
+
+def label(cell, layout, name, kind, x, y):
+    box(cell, layout, f"{kind}_pin", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+    cell.shapes(layer(layout, f"{kind}_text")).insert(db.DText(name, db.DTrans(x, y)))
+
+
+def build():
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = draw(layout)
+
+    # label the ports in netlist order
+    for name in PORTS:
+        kind = "metal2" if name.startswith("BL") else "metal1"
+        label(cell, layout, name, kind, *PINS[name])
+    return layout, cell
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Draw the write driver of one column.")
+    parser.add_argument("--output", default=DEFAULT_OUTPUT, help="GDS file to write")
+    args = parser.parse_args(argv)
+
+    # check the output path
+    output = os.path.abspath(args.output)
+    if not output.endswith(".gds") or os.path.isdir(output):
+        print(f"{CELL}: output must be a .gds file: {args.output}", file=sys.stderr)
+        return 2
+
+    # draw and write
+    layout, cell = build()
+    os.makedirs(os.path.dirname(output), exist_ok=True)
+    layout.write(output)
+    print(f"{CELL}: cell {WIDTH:.2f} x {HEIGHT:.2f} um, {len(PORTS)} ports", file=sys.stderr)
+    print(f"{CELL}: wrote {output}", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
