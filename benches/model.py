@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Badlane model bench"""
 
+import collections
 import math
 import os
 import pathlib
@@ -25,9 +26,18 @@ TERMS = ("threshold", "mobility", "width", "length")
 SIGNS = (1, -1)
 CELL_DEVICES = ("XM1", "XM2", "XM3", "XM4", "XM5", "XM6")
 
-# One side of each mirrored pair of the amplifier, up to its output inverters. The devices after
-# them switch only once the decision is taken, and the tail is common to both sides.
-AMP_DEVICES = ("XMIN1", "XMN1", "XMP1", "XMR1", "XMR3", "XMB1N", "XMB1P")
+# One side of each mirrored pair of the amplifier, up to its output inverters, by kind, gate and
+# channel nets. The devices after them switch only once the decision is taken, and the tail is
+# common to both sides.
+AMP_DEVICES = {
+    "XMIN1": ("lv_nmos", "bl", ("drain_bl", "tail")),
+    "XMN1": ("lv_nmos", "out_blb", ("out_bl", "drain_bl")),
+    "XMP1": ("lv_pmos", "out_blb", ("out_bl", "vdd")),
+    "XMR1": ("lv_pmos", "sae", ("out_bl", "vdd")),
+    "XMR3": ("lv_pmos", "sae", ("drain_bl", "vdd")),
+    "XMB1N": ("lv_nmos", "out_bl", ("sense_bl", "vss")),
+    "XMB1P": ("lv_pmos", "out_bl", ("sense_bl", "vdd")),
+}
 
 # splits at which the amplifier is timed, largest first (mV)
 RESOLVE_SPLITS_MV = (200.0, 50.0)
@@ -43,16 +53,26 @@ TERM_RUNS = 11
 READ_CELL = "Xr0c0 bl0 blb0 wl0 VDD VDD 0 bitcell"
 READ_SOURCE = "Vread bl0 bl0_cell 0"
 
+# write ramps of benches/write_margin.sp (ns)
+WRITE_STOP_NS = 410.0
+WRITE_BL_START_NS = 2.0
+WRITE_BLB_START_NS = 210.0
+
 # standby deck
 STANDBY_START_NS = 10.0
 STANDBY_STOP_NS = 30.0
 
-MOS_LINE = re.compile(
-    r"^(X\w+)\s+\S+\s+\S+\s+\S+\s+\S+\s+sg13_(lv_nmos|lv_pmos)\s+w=([\d.]+)u\s+l=([\d.]+)u", re.I)
+SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*$", re.I)
+MOS_MODEL = re.compile(r"^sg13_(lv_nmos|lv_pmos)$", re.I)
 MISMATCH_LINE = re.compile(r"^\.param\s+sg13g2_(lv_nmos|lv_pmos)_(delvto|factuo|dw|dl)_mm\s*=\s*(\S+)")
 ERROR_LINE = re.compile(
     r"^\s*(Error|ERROR|Fatal|FATAL)\b|^\s*error:|Timestep too small|simulation\(s\) aborted|"
     r"no such command|Unable to open|^Undefined parameter|Too (few|many) parameters", re.M)
+
+# one MOS instance, and one logical device made of its parallel fingers (W in um, the sum)
+Mos = collections.namedtuple("Mos", "name kind drain gate source width length count")
+Device = collections.namedtuple("Device", "kind width length fingers")
 
 
 class BenchError(Exception):
@@ -83,26 +103,88 @@ def environment():
     }
 
 
-def subcircuit_devices(netlist_text, cell):
-    """W and L in um and the kind of every MOS device of one subcircuit, by instance name."""
-    devices = {}
-    inside = False
+def spice_number(text):
+    """A SPICE value such as 0.4u, 86.5f or 4e-07, in SI units."""
+    match = NUMBER.match(text.strip())
+    if not match:
+        raise BenchError(f"unreadable value '{text}'")
+    return float(match.group(1)) * SCALES.get((match.group(2) or "").lower(), 1.0)
+
+
+def logical_lines(netlist_text):
+    """Lines with their + continuations joined and comments dropped."""
+    lines = []
     for line in netlist_text.splitlines():
-        words = line.split()
-        if not words:
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
             continue
+        if stripped.startswith("+") and lines:
+            lines[-1] += " " + stripped[1:]
+        else:
+            lines.append(stripped)
+    return lines
+
+
+def subcircuit_mos(netlist_text, cell):
+    """Every sg13_lv MOS instance of one subcircuit, schematic or extracted."""
+    devices = []
+    inside = False
+    for line in logical_lines(netlist_text):
+        words = line.split()
         if words[0].lower() == ".subckt":
             inside = len(words) > 1 and words[1] == cell
             continue
         if words[0].lower() == ".ends":
             inside = False
             continue
-        match = MOS_LINE.match(line) if inside else None
-        if match:
-            name, kind, width, length = match.groups()
-            devices[name.upper()] = (kind.lower(), float(width), float(length))
+        if not inside or words[0][0].lower() != "x" or len(words) < 6:
+            continue
+        model = MOS_MODEL.match(words[5])
+        if not model:
+            continue
+        values = {}
+        for word in words[6:]:
+            key, equals, value = word.partition("=")
+            if equals:
+                values[key.lower()] = value
+        if "w" not in values or "l" not in values:
+            raise BenchError(f"MOS {words[0]} of {cell} has no w or l")
+        count = round(spice_number(values.get("m", "1")))
+        if count < 1:
+            raise BenchError(f"MOS {words[0]} of {cell} has m={values['m']}")
+        width, length = (round(spice_number(values[key]) * 1e6, 9) for key in ("w", "l"))
+        devices.append(Mos(words[0].upper(), model.group(1).lower(), words[1].lower(), words[2].lower(),
+                           words[3].lower(), width, length, count))
     if not devices:
         raise BenchError(f"no MOS device of subcircuit {cell} in the netlist")
+    return devices
+
+
+def subcircuit_devices(netlist_text, cell):
+    """Every MOS device of one subcircuit as its own logical device, by instance name."""
+    return {mos.name: Device(mos.kind, mos.width * mos.count, mos.length, (mos,))
+            for mos in subcircuit_mos(netlist_text, cell)}
+
+
+def devices_by_nets(netlist_text, cell, signatures):
+    """Logical devices found by kind, gate and channel nets, with parallel fingers grouped.
+
+    Drain and source may come in either order, and a finger whose drain and source are one net
+    is a shorted dummy and belongs to no device.
+    """
+    instances = [mos for mos in subcircuit_mos(netlist_text, cell) if mos.drain != mos.source]
+    devices = {}
+    for name, (kind, gate, channel) in signatures.items():
+        fingers = tuple(sorted((mos for mos in instances
+                                if mos.kind == kind and mos.gate == gate
+                                and sorted((mos.drain, mos.source)) == sorted(channel)),
+                               key=lambda mos: mos.name))
+        if not fingers:
+            raise BenchError(f"{cell} has no {kind} {name} with gate {gate} between {' and '.join(channel)}")
+        lengths = {round(mos.length, 6) for mos in fingers}
+        if len(lengths) != 1:
+            raise BenchError(f"{cell} {name}: fingers of unequal length {sorted(lengths)} um")
+        devices[name] = Device(kind, sum(mos.width * mos.count for mos in fingers), fingers[0].length, fingers)
     return devices
 
 
@@ -138,34 +220,43 @@ def term_sigma(constants, kind, width_um, length_um, term):
     raise BenchError(f"no mismatch term {term}")
 
 
-def alter_lines(instance, device, kind, width_um, length_um, term, shift):
-    """Move one term of one device by shift (in sigma units already applied), and set it back."""
-    target = f"n.{instance}.{device.lower()}.nsg13_{kind}"
-    if term == "threshold":
-        return [f"alter {target} delvto = {shift:.6g}"], [f"alter {target} delvto = 0"]
-    if term == "mobility":
-        return [f"alter {target} factuo = {1 + shift:.8g}"], [f"alter {target} factuo = 1"]
-    if term == "width":
-        return ([f"alter {target} w = {width_um * 1e-6 + shift:.8g}"],
-                [f"alter {target} w = {width_um * 1e-6:.8g}"])
-    if term == "length":
-        return ([f"alter {target} l = {length_um * 1e-6 + shift:.8g}"],
-                [f"alter {target} l = {length_um * 1e-6:.8g}"])
-    raise BenchError(f"no mismatch term {term}")
+def alter_lines(instance, device, term, shift):
+    """Move one term of a logical device by shift, every finger together, and set it back.
+
+    Threshold and mobility move each finger by the whole device's shift. A width shift is shared
+    among the fingers by their widths, so that the device's W moves by exactly the shift.
+    """
+    apply, undo = [], []
+    for mos in device.fingers:
+        target = f"n.{instance}.{mos.name.lower()}.nsg13_{device.kind}"
+        if term == "threshold":
+            apply.append(f"alter {target} delvto = {shift:.6g}")
+            undo.append(f"alter {target} delvto = 0")
+        elif term == "mobility":
+            apply.append(f"alter {target} factuo = {1 + shift:.8g}")
+            undo.append(f"alter {target} factuo = 1")
+        elif term == "width":
+            apply.append(f"alter {target} w = {(mos.width + shift * 1e6 * mos.width / device.width) * 1e-6:.8g}")
+            undo.append(f"alter {target} w = {mos.width * 1e-6:.8g}")
+        elif term == "length":
+            apply.append(f"alter {target} l = {mos.length * 1e-6 + shift:.8g}")
+            undo.append(f"alter {target} l = {mos.length * 1e-6:.8g}")
+        else:
+            raise BenchError(f"no mismatch term {term}")
+    return apply, undo
 
 
 def perturbations(devices, names, constants, signs=SIGNS):
     """(label, device, term, sign, sigma) for every term of the named devices, nominal first."""
     moves = [("nominal", None, None, 0, 0.0)]
-    for device in names:
-        if device not in devices:
-            raise BenchError(f"device {device} is not in the netlist")
-        kind, width, length = devices[device]
+    for name in names:
+        if name not in devices:
+            raise BenchError(f"device {name} is not in the netlist")
+        device = devices[name]
         for term in TERMS:
-            sigma = term_sigma(constants, kind, width, length, term)
+            sigma = term_sigma(constants, device.kind, device.width, device.length, term)
             for sign in signs:
-                moves.append((f"{device.lower()}_{term}_{'up' if sign > 0 else 'down'}", device, term,
-                              sign, sigma))
+                moves.append((f"{name.lower()}_{term}_{'up' if sign > 0 else 'down'}", name, term, sign, sigma))
     return moves
 
 
@@ -249,8 +340,7 @@ def read_control(moves, devices):
     for index, (label, device, term, sign, sigma) in enumerate(moves):
         apply, undo = ([], [])
         if device is not None:
-            kind, width, length = devices[device]
-            apply, undo = alter_lines("xcell", device, kind, width, length, term, sign * sigma)
+            apply, undo = alter_lines("xcell", devices[device], term, sign * sigma)
         lines += [f"* {label}"] + apply
         lines += ["alter rforceq resistance = 1e-3", "dc Vforceq 0 $supply 1m",
                   f"wrdata cell_{index}_q.txt v(xcell.q) v(xcell.qb)", "alter rforceq resistance = 1e12",
@@ -264,19 +354,13 @@ def read_control(moves, devices):
 
 
 def write_circuit():
-    return "\n".join([
-        "* supplies, wordline and BLB held",
-        "Vdd vdd 0 {vdd}",
-        "Vnw vnw 0 {vdd}",
-        "Vwl wl 0 {vdd}",
-        "Vblb blb 0 {vdd}",
-        "",
-        "* BL ramped from its driver over 200 ns",
-        "Vbl bldrive 0 pwl(0 {vdd} 2n {vdd} 202n 0)",
-        "Rbl bldrive bl 1k",
-        "xcell bl blb wl vdd vnw 0 bitcell",
-        ".ic v(xcell.q)={vdd} v(xcell.qb)=0",
-    ])
+    """The write_margin bench's circuit, without its title and control."""
+    text = (HERE / "write_margin.sp").read_text()
+    lines = text.splitlines()[1:]
+    stripped = [line.strip() for line in lines]
+    if ".control" not in stripped:
+        raise BenchError("benches/write_margin.sp has no control section")
+    return "\n".join(lines[:stripped.index(".control")])
 
 
 def write_control(moves, devices):
@@ -284,17 +368,68 @@ def write_control(moves, devices):
     for label, device, term, sign, sigma in moves:
         apply, undo = ([], [])
         if device is not None:
-            kind, width, length = devices[device]
-            apply, undo = alter_lines("xcell", device, kind, width, length, term, sign * sigma)
+            apply, undo = alter_lines("xcell", devices[device], term, sign * sigma)
         lines += [f"* {label}"] + apply
-        lines += ["tran 50p 202n", "let qstart = -1", "let tflip = -1", "let vflip = -1",
-                  "meas tran qstart find v(xcell.q) at=2n", "meas tran tflip when v(xcell.q)=v(xcell.qb) fall=1",
-                  "if tflip > 2n", "  meas tran vflip find v(bl) at=tflip", "end",
-                  "let flip_mv = vflip * 1e3", "let start = qstart",
-                  f"echo \"write {label} $&flip_mv $&start\""]
+        lines += [f"tran 50p {WRITE_STOP_NS:g}n", "let qstart = -1", "let qbstart = -1", "let tflip_bl = -1",
+                  "let tflip_blb = -1", "let vflip_bl = -1", "let vflip_blb = -1",
+                  f"meas tran qstart find v(xcell.q) at={WRITE_BL_START_NS:g}n",
+                  "meas tran tflip_bl when v(xcell.q)=v(xcell.qb) fall=1",
+                  f"if tflip_bl > {WRITE_BL_START_NS:g}n", "  meas tran vflip_bl find v(bl) at=tflip_bl", "end",
+                  f"meas tran qbstart find v(xcell.qb) at={WRITE_BLB_START_NS:g}n",
+                  "meas tran tflip_blb when v(xcell.q)=v(xcell.qb) rise=1",
+                  f"if tflip_blb > {WRITE_BLB_START_NS:g}n", "  meas tran vflip_blb find v(blb) at=tflip_blb", "end",
+                  "let flip_bl_mv = vflip_bl * 1e3", "let flip_blb_mv = vflip_blb * 1e3",
+                  f"echo \"write {label} $&flip_bl_mv $&flip_blb_mv $&qstart $&qbstart\""]
         lines += undo + ["destroy all"]
     lines += ["rusage time", ".endc"]
     return "\n".join(lines)
+
+
+def smaller_of_two(mean_a, sigma_a, mean_b, sigma_b, difference_sigma):
+    """Mean and sigma of the smaller of two normal figures, difference_sigma the sigma of a - b."""
+    if sigma_a < 0 or sigma_b < 0 or difference_sigma < 0:
+        raise BenchError("a sigma below zero")
+    if difference_sigma <= 1e-9 * max(sigma_a, sigma_b, 1e-30):
+        return (mean_a, sigma_a) if mean_a <= mean_b else (mean_b, sigma_b)
+    alpha = (mean_a - mean_b) / difference_sigma
+    below = 0.5 * math.erfc(alpha / math.sqrt(2))
+    above = 1 - below
+    density = math.exp(-alpha * alpha / 2) / math.sqrt(2 * math.pi)
+    mean = mean_a * below + mean_b * above - difference_sigma * density
+    square = ((mean_a ** 2 + sigma_a ** 2) * below + (mean_b ** 2 + sigma_b ** 2) * above
+              - (mean_a + mean_b) * difference_sigma * density)
+    return mean, math.sqrt(max(square - mean * mean, 0.0))
+
+
+def write_figures(flips, moves, vdd):
+    """Both sides' flip voltages and sigmas, the side that the model takes and the smaller flip's sigma."""
+    sides = {"bl": {}, "blb": {}}
+    for label, *_rest in moves:
+        if label not in flips:
+            raise BenchError(f"no write result for {label}")
+        flip_bl, flip_blb, start_bl, start_blb = flips[label]
+        if start_bl < 0.9 * vdd or start_blb < 0.9 * vdd:
+            raise BenchError(f"write {label}: a storage node started at {min(start_bl, start_blb):.3f} V")
+        if flip_bl <= 0 or flip_blb <= 0:
+            raise BenchError(f"write {label}: the cell never flipped on {'BL' if flip_bl <= 0 else 'BLB'}")
+        sides["bl"][label], sides["blb"][label] = flip_bl, flip_blb
+    shares = {side: central_shares(values, moves) for side, values in sides.items()}
+    figures = {}
+    for side, values in sides.items():
+        figures[f"write_{side}_mv"] = values["nominal"]
+        figures[f"write_{side}_sigma_mv"] = root_sum(shares[side].values())
+        if figures[f"write_{side}_sigma_mv"] <= 0:
+            raise BenchError(f"write on {side.upper()}: no device moved the flip voltage")
+
+    # the model takes the side with the smaller margin in sigma
+    side = min(sides, key=lambda side: figures[f"write_{side}_mv"] / figures[f"write_{side}_sigma_mv"])
+    figures["write_mv"] = figures[f"write_{side}_mv"]
+    figures["write_sigma_mv"] = figures[f"write_{side}_sigma_mv"]
+    difference = root_sum(shares["bl"][key] - shares["blb"][key] for key in shares["bl"])
+    _, figures["write_min_sigma_mv"] = smaller_of_two(
+        figures["write_bl_mv"], figures["write_bl_sigma_mv"], figures["write_blb_mv"], figures["write_blb_sigma_mv"],
+        difference)
+    return figures, shares
 
 
 def cell_margins(env, devices, constants):
@@ -319,27 +454,19 @@ def cell_margins(env, devices, constants):
             raise BenchError(f"read {label}: q at {level:.3f} V, current {amps:.3f} uA")
         low[label], high[label], current[label] = low_lobe * 1e3, high_lobe * 1e3, amps
 
-    progress(f"write margin, {len(moves)} ramps")
+    progress(f"write margin, {len(moves)} pairs of ramps")
     text = run_deck(env, "cell_write", write_circuit() + "\n" + write_control(moves, devices))
-    writes = tagged_values(text, "write", 2)
-    flips = {}
-    for label, *_rest in moves:
-        if label not in writes:
-            raise BenchError(f"no write result for {label}")
-        flip, start = writes[label]
-        if start < 0.9 * env["vdd"] or flip <= 0:
-            raise BenchError(f"write {label}: q started at {start:.3f} V or the cell never flipped")
-        flips[label] = flip
+    write, write_shares = write_figures(tagged_values(text, "write", 4), moves, env["vdd"])
 
     shares = {name: central_shares(values, moves)
-              for name, values in (("low", low), ("high", high), ("write", flips), ("current", current))}
+              for name, values in (("low", low), ("high", high), ("current", current))}
+    shares.update({f"write_{side}": values for side, values in write_shares.items()})
     return {
         "snm_low_mv": low["nominal"],
         "snm_high_mv": high["nominal"],
         "snm_low_sigma_mv": root_sum(shares["low"].values()),
         "snm_high_sigma_mv": root_sum(shares["high"].values()),
-        "write_mv": flips["nominal"],
-        "write_sigma_mv": root_sum(shares["write"].values()),
+        **write,
         "cell_read_current_ua": current["nominal"],
         "read_current_sigma_pct": 100 * root_sum(shares["current"].values()) / current["nominal"],
     }, shares
@@ -396,8 +523,7 @@ def amp_control(moves, devices):
     lines += bisection("nominal", f"{low_mv / 1e3:g}", f"{high_mv / 1e3:g}", NOMINAL_RUNS)
     lines += ["let center = offset / 1000"]
     for label, device, term, sign, sigma in moves[1:]:
-        kind, width, length = devices[device]
-        apply, undo = alter_lines("xsa", device, kind, width, length, term, sign * sigma)
+        apply, undo = alter_lines("xsa", devices[device], term, sign * sigma)
         lines += apply
         lines += bisection(label, f"center - {TERM_WINDOW_MV / 1e3:g}", f"center + {TERM_WINDOW_MV / 1e3:g}",
                            TERM_RUNS)
@@ -407,7 +533,7 @@ def amp_control(moves, devices):
 
 
 def amplifier(env, netlist_text, constants):
-    devices = subcircuit_devices(netlist_text, "sense_amp")
+    devices = devices_by_nets(netlist_text, "sense_amp", AMP_DEVICES)
     moves = perturbations(devices, AMP_DEVICES, constants, signs=(1,))
     progress(f"amplifier timing and offset, {len(moves)} bisections")
     text = run_deck(env, "amplifier", amp_circuit() + "\n" + amp_control(moves, devices))
@@ -674,59 +800,68 @@ def run_model(env, values):
     return model_figures(output)
 
 
-def main():
-    try:
-        env = environment()
-        netlist_text = env["netlist"].read_text()
-        pdk_root = os.environ.get("PDK_ROOT")
-        if not pdk_root:
-            raise BenchError("PDK_ROOT is not set")
-        constants = mismatch_constants(pdk_root)
+def block_parameters(env):
+    """Every parameter of the model, from the block decks at the corner that signoff gives."""
+    netlist_text = env["netlist"].read_text()
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise BenchError("PDK_ROOT is not set")
+    constants = mismatch_constants(pdk_root)
 
-        values = {}
-        column = row_and_column(env)
-        values.update(column)
-        cell, _ = cell_margins(env, subcircuit_devices(netlist_text, "bitcell"), constants)
-        values.update(cell)
-        amp, _ = amplifier(env, netlist_text, constants)
-        values.update(amp)
-        values.update(standby(env))
-        model = run_model(env, values)
-        macro = whole_macro(env)
-    except (BenchError, OSError) as error:
-        print(f"model bench failed: {error}", file=sys.stderr)
-        return 1
+    values = {}
+    values.update(row_and_column(env))
+    cell, _ = cell_margins(env, subcircuit_devices(netlist_text, "bitcell"), constants)
+    values.update(cell)
+    amp, _ = amplifier(env, netlist_text, constants)
+    values.update(amp)
+    values.update(standby(env))
+    return values
 
-    error_pct = 100 * abs(model["simulated_access_ns"] - macro["access_ns"]) / macro["access_ns"]
-    figures = {
-        "access_ns": model["simulated_access_ns"],
-        "transistor_access_ns": macro["access_ns"],
-        "access_error_pct": error_pct,
-        "stage_sum_ns": model["access_ns"],
-        "row_ns": values["row_ns"],
-        "sae_ns": values["sae_ns"],
+
+def block_figures(values, model):
+    names = ("row_ns", "sae_ns", "output_ns", "column_split_mv", "read_current_ua", "bitline_ff", "snm_low_mv",
+             "snm_high_mv", "snm_low_sigma_mv", "snm_high_sigma_mv", "write_mv", "write_sigma_mv", "write_bl_mv",
+             "write_bl_sigma_mv", "write_blb_mv", "write_blb_sigma_mv", "write_min_sigma_mv",
+             "read_current_sigma_pct", "offset_sigma_mv")
+    figures = {name: values[name] for name in names}
+    figures.update({
         "resolve_ns": model["resolve_ns"],
-        "output_ns": values["output_ns"],
         "split_mv": model["split_mv"],
-        "column_split_mv": values["column_split_mv"],
-        "transistor_split_mv": macro["split_mv"],
-        "read_current_ua": values["read_current_ua"],
-        "bitline_ff": values["bitline_ff"],
-        "snm_low_mv": values["snm_low_mv"],
-        "snm_high_mv": values["snm_high_mv"],
-        "snm_low_sigma_mv": values["snm_low_sigma_mv"],
-        "snm_high_sigma_mv": values["snm_high_sigma_mv"],
-        "write_mv": values["write_mv"],
-        "write_sigma_mv": values["write_sigma_mv"],
-        "read_current_sigma_pct": values["read_current_sigma_pct"],
-        "offset_sigma_mv": values["offset_sigma_mv"],
         "read_margin_sigma": model["read_margin_sigma"],
         "write_margin_sigma": model["write_margin_sigma"],
         "sense_margin_sigma": model["sense_margin_sigma"],
         "yield_pct": model["yield_pct"],
         "failing_ppm": failing_ppm(model["cell_failure"], model["column_failure"]),
         "leakage_na_per_bit": model["leakage_na_per_bit"],
-    }
+    })
+    return figures
+
+
+def main(argv):
+    # --margins leaves out the whole-macro read, for the short model_margins bench
+    if argv[1:] not in ([], ["--margins"]):
+        print("usage: model.py [--margins]", file=sys.stderr)
+        return 2
+    margins_only = argv[1:] == ["--margins"]
+    try:
+        env = environment()
+        values = block_parameters(env)
+        model = run_model(env, values)
+        macro = None if margins_only else whole_macro(env)
+    except (BenchError, OSError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        return 1
+
+    figures = {}
+    if macro is not None:
+        figures.update({
+            "access_ns": model["simulated_access_ns"],
+            "transistor_access_ns": macro["access_ns"],
+            "access_error_pct": 100 * abs(model["simulated_access_ns"] - macro["access_ns"]) / macro["access_ns"],
+            "stage_sum_ns": model["access_ns"],
+            "transistor_split_mv": macro["split_mv"],
+        })
+    figures.update(block_figures(values, model))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     used = (resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN))
@@ -735,4 +870,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv))

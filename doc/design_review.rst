@@ -5,7 +5,10 @@ The plan of the macro was read by reviewers who had no part in it, with only the
 specification and the plan in hand. They worked concrete cases through it and
 reported the faults they could show. The plan was then fixed, and no limit of the
 specification was eased. A second reading of the plan added cases 8 to 10, and a reading of the first
-sign-off run of the whole macro on the schematic added cases 11 to 14.
+sign-off run of the whole macro on the schematic added cases 11 to 14. A reading of the sign-off
+run with the model and the controller (commit 10fed8d) added cases 15 to 22, and a review of the
+plan to draw the periphery, add a replica sense enable and a second bank added cases 23 to 27.
+Cases 23 to 26 belong to later steps and stand as planned, with no covering run yet.
 The table keeps each case, its fix and the test or run that covers it.
 
 .. list-table::
@@ -156,3 +159,104 @@ The table keeps each case, its fix and the test or run that covers it.
      - The macro contains neither. The sense amplifier is a clocked latch that is reset
        every cycle, and every other block is static logic, so the README says so.
      - The README, Design.
+   * - 15
+     - The main job failed on a fresh clone. ``make checkerboard`` built the netlists but not
+       the layout, and stopped at once for want of build/gds/array.gds. ``make sim`` had the
+       same gap, and the checkerboard ran for about 22 minutes without a line of progress.
+     - major
+     - Every make target that reads a drawn block depends on ``make layout``, which draws every
+       block. The checkerboard deck prints a line every two cycles, and ``make checkerboard``
+       passes each one on as it comes (scripts/follow.py).
+     - tests/test_follow.py; ``make checkerboard`` from a clean clone.
+   * - 16
+     - The corners did not move the drawn wiring. The corners' res and cap keys select the
+       kit's resistor and capacitor models only, so the extracted wire capacitance was the same
+       at every corner, while the datasheet called ss worst-case and ff best-case wiring.
+     - major
+     - The datasheet and the README say that the drawn wiring is typical at every corner.
+       ``make wiring`` runs the write and its read at ss and sf with every extracted wire
+       capacitance of every drawn block times 1.2.
+     - ``make wiring``, recorded in doc/crossings.rst.
+   * - 17
+     - The write margin was measured on one side. Only BL was ramped, so a write of the other
+       value, through the other pass gate and its own mismatch draw, was never measured, and
+       the 30-sample minimum covered one tail of two.
+     - major
+     - write_margin ramps BL on a stored 1 and BLB on a stored 0 in the same deck on the same
+       draw and prints the smaller flip voltage. The model's write sigma takes both sides.
+     - write_margin and write_margin_mismatch rows; the write sigma agreement goals.
+   * - 18
+     - No circuit fault moved a figure of the model in CI. The sense-pair fault was caught by a
+       schematic row, and the model's response to it was shown by a run by hand.
+     - major
+     - A short model bench, without the whole-macro read, prints the model's margins in sigma,
+       and a planted slip in the bitcell is caught by a row on one of them at every corner.
+     - the fault under tests/faults/ aimed at the model's row (doc/model.rst).
+   * - 19
+     - Precharge was taken as on too late. waveforms.py took precharge as on when PCH_B fell
+       through half supply, while the precharge PMOS conducts from about VDD - |Vtp|, so the
+       wordline-to-precharge window was overstated (168 ps at ff).
+     - minor
+     - Precharge counts as on from PCH_B below 90% of the supply.
+     - wordline_off_before_precharge row; tests/test_waveforms.py.
+   * - 20
+     - The write drivers could turn on before precharge was off. WDE and PCH_B were both four
+       stages after the clock, and the window had no figure. Measured, WDE reached 10% about
+       60 to 70 ps before PCH_B reached 90% at tt and ff.
+     - minor
+     - PCH_B enters the gate that makes WDE, so the write drivers follow precharge off at every
+       corner. The checkerboard prints the window from PCH_B at 90% to WDE at 10%.
+     - write_enable_after_precharge row (at least 0 ps at every corner).
+   * - 21
+     - The five sigma agreement goals look like five checks but share one draw set, because
+       sign-off draws the same seeds at every corner.
+     - minor
+     - doc/model.rst says so.
+     - doc/model.rst.
+   * - 22
+     - CI took over an hour. The model bench's whole-macro read took up to 33 minutes at fs
+       and the checkerboard up to 42, and the model bench started last.
+     - major
+     - The whole-macro decks are solved with KLU. Sparse's reordering had left five times the
+       fill-in and twelve times the factor time in the slow runs (CI run time with Sparse, in
+       the design failures). No tolerance was changed.
+     - CI's table of bench CPU times and its total.
+   * - 23
+     - A row slice at a uniform 2.82 um pitch misses rows 8 to 15. The tie row between rows 7
+       and 8 puts WL7 and WL8 4.34 um apart, and its VSS and VDD straps on Metal1 reach the
+       array's left edge, so driver 8 would land on the VSS strap and driver 9 on WL8.
+     - critical
+     - The row slice follows the array's row positions, tie row included, and keeps Metal1
+       clear of the straps or ties into them.
+     - planned: LVS of the row slice placed against the array.
+   * - 24
+     - The replica's sense enable would be later than the chain at every corner, because the
+       chain's drivers take about 250 ps at sf from the detector to SAE on 16 amplifiers.
+     - major
+     - The detector drives SAE through its own driver, budgeted at 100 ps at sf.
+     - planned: replica-mode split and access rows at every corner.
+   * - 25
+     - Replica cells with q tied to VSS draw about 1.5 times a real cell's read current, so four
+       act as six and the split falls to about 90 mV at sf.
+     - major
+     - qb is tied to VDD in the layout, so each replica cell reads through its own pull-down.
+     - planned: LVS of the replica column; replica-mode split rows.
+   * - 26
+     - The replica column cannot use the plain cell. Its wordline bands would put it on every
+       row's wordline, the cell's Metal2 tracks leave no room for the replica wordline, and an
+       ungated replica wordline would swing RBL in every cycle.
+     - major
+     - Cell variants with the wordline bands cut, the ring's right column off the wordlines,
+       and a replica wordline with its own driver, gated by RD and REPLICA, on Metal2 outside
+       the array.
+     - planned: LVS of the array with the replica column; power row in both modes.
+   * - 27
+     - The column slice broke its own fit. A 4.2 um square MIM needs a 5.4 um Metal5 plate,
+       wider than a two-pitch slot of 4.12 um, and a 12 fF budget for the column circuits left
+       about 9 um of slice wire, while the lower amplifier of a pair sits 20 to 35 um below the
+       array.
+     - minor
+     - The two MIM drain capacitors are stacked in one column over the amplifier. The budget for
+       column circuits and slice wire is 20 fF a bitline, judged in the core.
+     - DRC of the drawn sense amplifier and of the core; the core's slice load row; the split
+       rows with the slice extracted.

@@ -261,3 +261,72 @@ configuration did not change when it started (CI run of ea1dcc6). The progress s
 were taken out in a copy of the ss deck, which then took 1305 s against 1389 s with them, run side
 by side, so they are kept. The cause of the slow read at ss and fs is not found, and CI stays
 within its 120-minute stop.
+
+CI run time with Sparse
+-----------------------
+
+The cause of the slow whole-macro runs was found in ngspice's own counts (``rusage
+everything`` in copies of the decks, ``signoff sim`` at ss, schematic periphery with the
+extracted array). The model bench's four-cycle read at ss, reltol 1e-4, took 1389 s, against
+346 s at reltol 1e-3. The two runs took nearly the same steps: 3780 and 3713 time points, 43
+and 0 rejected, 10902 and 10075 Newton iterations. The time went into the factorization, 989 s
+against 80 s. Sparse 1.3 had reordered the matrix where a pivot grew small, and its new order
+carried 155,228 fill-ins against 29,118, so every later factorization cost twelve times as much.
+The "Too many iterations without convergence" line at the first progress stop is ngspice's
+message for the pause itself and appears at both tolerances.
+
+The whole-macro decks now solve with KLU (``.option klu``) at the unchanged reltol of 1e-4. The
+same read at ss took 244 s with 24,490 fill-ins. Side by side, with the control of the next
+note in place, every figure agreed to the last printed digit:
+
+=====================================  ============  ============
+Figure                                 Sparse        KLU
+=====================================  ============  ============
+model read at ss, access (ns)          2.0756        2.0756
+model read at ss, split (mV)           248.35        248.35
+model read at ss, wordline delay (ps)  782.16        782.16
+model read at ss, analysis time (s)    398           283
+checkerboard at fs, access (ns)        1.8422        1.8422
+checkerboard at fs, split (mV)         261.14        261.14
+checkerboard at fs, window to SAE (ps) 240.2         240.2
+checkerboard at fs, bit errors         0             0
+checkerboard at fs, analysis time (s)  862           605
+=====================================  ============  ============
+
+With that control Sparse happened to keep a good order (30,332 fill-ins at ss), which shows that
+the slow runs hung on where a reorder fell, not on the tolerance. No tolerance was changed. The
+bitline_split bench stays with Sparse, because KLU gave the same split (225.29 mV at ss) in about
+the same time (24 s against 22 s).
+
+Write drivers ahead of precharge off
+------------------------------------
+
+Measured for the first time, the window from PCH_B at 90% of the supply to WDE at 10% was -69 ps
+at tt and -58 ps at ff (checkerboard at reltol 1e-3 in a copy, schematic periphery with the
+extracted array). WDE came from ck and WE through four stages, as deep as PCH_B, so the write
+drivers pulled a bitline while precharge still conducted. PCH_B now enters the gate that makes
+WDE, so WDE can only follow precharge off. The window became 126 ps at tt, 88 ps at ff and
+203 ps at ss. Access moved from 1.436 to 1.430 ns and the split from 255.8 to 255.2 mV at tt,
+and no bit error appeared.
+
+Write margin measured on one value only
+---------------------------------------
+
+The write_margin bench ramped BL on a stored 1 and never wrote the other value through BLB, so
+its 30-sample minimum covered one tail of the cell's two write tails. Both ramps now run in one
+transient on the same draw, and the bench prints the smaller flip voltage. At ff the BLB side now
+sets the least of 30 samples, 531.7 mV against 537.5 mV with BL alone. The nominal fell by 0.3 to
+1.0 mV, because the held line now has its own 1 kohm source like the ramped one (``signoff sim
+signoff/badlane.toml write_margin --samples 30``, schematic).
+
+No one-size slip of the cell reaches a margin's tail
+----------------------------------------------------
+
+A circuit fault was wanted that the model's margins in sigma catch, but the cell stands 12 to 28
+sigma from every tail, and a slip that leaves it working does not bring a margin near 5.33 sigma.
+Pass gates at 0.40 um (cell ratio 1) left the read lobe at 108.6 mV at ff, 6.5 times its sampled
+sigma, and pull-ups at 0.40/0.13 um left the write at 162.9 mV at sf, 7.4 times the BLB side's
+sigma (``signoff sim signoff/badlane.toml model_margins`` in patched copies, schematic). The
+planted fault aims at the model's leakage instead: pull-ups at the minimum length raise it from
+3.75 to 4.14 nA a bit at ff, beyond the specification's 4 nA, while read_snm and write_margin
+stay met.

@@ -112,8 +112,9 @@ snm_low_mv               read SNM lobe with q low, nominal                   mV 
 snm_low_sigma_mv         one sigma of that lobe                              mV    cell margins
 snm_high_mv              read SNM lobe with q high, nominal                  mV    cell margins
 snm_high_sigma_mv        one sigma of that lobe                              mV    cell margins
-write_mv                 write flip voltage, nominal                         mV    cell margins
-write_sigma_mv           one sigma of the write flip voltage                 mV    cell margins
+write_mv                 write flip voltage of the side with the smaller     mV    cell margins
+                         margin in sigma, nominal
+write_sigma_mv           one sigma of that side's flip voltage               mV    cell margins
 offset_sigma_mv          one sigma of the sense amplifier's input offset     mV    amplifier
 cell_leak_na             standby current of one cell                         nA    standby blocks
 column_leak_na           standby current of one column (precharge, write     nA    standby blocks
@@ -153,9 +154,11 @@ rises. The split follows from a constant current into the bitline over the windo
 into 1 fF is 1 V). The resolve time resolve_at is the one at this split, and it grows as the
 split shrinks. It is printed as resolve_ns. The access time is the sum of the stages, and Q changes this long after the edge.
 
-A cell fails in four ways, as in the yield budget (Yield split). The write of either value is
-taken as the mirror of the measured one, so the write tail counts twice. A column fails when the
-offset exceeds the split.
+A cell fails in four ways, as in the yield budget (Yield split). The model bench measures the
+write of both values, and the parameter file carries the side with the smaller margin in sigma.
+Its tail counts twice, once for each value, so the write's share of cell_failure is at least the
+sum of the two tails and equals it when the two sides are alike, as they are on the schematic. A
+column fails when the offset exceeds the split.
 
 Icarus has no erfc, so the model uses the fit of Numerical Recipes in C, section 6.2, whose error
 relative to erfc stays below 1.2e-7 everywhere. A fit with only an absolute bound would not do,
@@ -178,6 +181,15 @@ round numbers. You run them with::
 The last run of that command passed all 23 tests in under a second. With
 tests/cases/model_round.params the model prints an access of 1.33069 ns (the stage sum
 0.5 + 0.2 + 0.230685 + 0.4 ns), and model_tb measures 1.3310 ns on both reads.
+
+The model bench's own measurements are tested by tests/test_model_bench.py (``python3 -m unittest
+tests/test_model_bench.py``, 42 tests in under a second). Among them, the amplifier's devices are
+found by their nets in tests/cases/sense_amp_extracted.spice, a hand-made extraction with devices
+in two fingers, drain and source in either order, shorted dummies, MIM capacitors, wire
+capacitors and a continuation line. The same devices must come out with the lines in reverse
+order, the schematic must give each device under its own name, and a missing device or fingers of
+unequal length must fail. The write's two sides are tested with either one the smaller, and the
+smaller of two normal figures against known answers.
 
 Model bench
 -----------
@@ -204,8 +216,9 @@ cell_read                   one cell, wordline and bitlines at VDD, the   snm_lo
                             read_snm bench's butterfly and the read       and their sigmas,
                             current, once nominal and once for each       read_current_sigma_pct
                             moved term
-cell_write                  one cell, the write_margin bench's 200 ns     write_mv, write_sigma_mv
-                            bitline ramp, nominal and for each moved
+cell_write                  one cell, the write_margin bench's two        write_mv, write_sigma_mv
+                            200 ns ramps (BL on a stored 1, then BLB on
+                            the stored 0), nominal and for each moved
                             term
 amplifier                   the sense_offset bench's circuit, timed at    resolve_ns,
                             200 and 50 mV, and its offset found by        resolve_split_mv,
@@ -237,10 +250,45 @@ counts twice for the pair. The yield budget (Sense amplifier) shows that the mir
 offset by the same amount with the opposite sign, and that the devices after the output inverters,
 the tail and the capacitors add less than 0.3% of the variance.
 
+The write deck ramps BL on a stored 1 and then BLB on the stored 0 in one transient, as the
+write_margin bench does, so each move gives a flip voltage on each side. Each side has its own
+24 shares and its own sigma, and the bench prints both (write_bl_mv, write_blb_mv and their
+sigmas). The model takes the side whose nominal over sigma is smaller. The bench also prints
+write_min_sigma_mv, the sigma of the smaller of the two flip voltages, which is what the
+write_margin bench's samples measure. It follows from the two sides' nominals and sigmas and
+from the sigma of their difference, which is the root sum of squares of the differences of the
+two sides' shares, by the standard result for the smaller of two correlated normal variables. On
+the nominal cell the two sides are equal, and the pass gate of the written side sets most of each
+side's sigma, so the smaller flip voltage spreads about 10% less than either side.
+
+The amplifier's devices are found by their nets, so that the deck runs on the schematic and on
+Magic's extraction alike. An extraction renames the devices X0, X1 and so on, gives ad, pd, as
+and ps before w and l, may draw a device as parallel fingers and adds shorted dummies. For each
+device the bench takes every instance of the same kind with the same gate net and the same two
+channel nets, in either order, and groups them into one device whose W is the sum of the fingers.
+An instance whose drain and source are one net is a dummy and is left out. Every finger of a
+device moves together by one sigma of the whole device, W times L, so that threshold and mobility
+move by the same amount on each finger, L by 2 nm on each, and W by 4 nm in all, shared by the
+fingers' widths. The bench stops when a device has no instance or its fingers differ in length.
+The net names follow the schematic (drain_bl, out_bl, sense_bl and so on) in both netlists.
+
+The margins bench was run once at tt on the amplifier's extraction as it stood
+(build/extracted/sense_amp.spice, tail in two fingers), in a copy of the working tree whose
+configuration gave the amplifier its layout key (run folder build/model/trial/out_X). It found the
+seven devices as X15, X19, X31, X25, X21, X11 and X1, and gave an offset sigma of 6.10 mV and a
+nominal offset of -0.06 mV, against 6.55 mV and 0 mV on the schematic.
+
 The model's read and write sigmas stand for the 30-sample mismatch runs of read_snm and
 write_margin only while they agree. For each corner the configuration holds the sampled sigma of
-each read lobe and of the write flip voltage, and the model's, as stretch rows, and a goal keeps
-each ratio of model to sampled sigma between 0.6 and 1.4.
+each read lobe and of the smaller flip voltage, and the model's (write_min_sigma_mv for the
+write), as stretch rows, and a goal keeps each ratio of model to sampled sigma between 0.6 and
+1.4.
+
+Note that the five agreement goals of one figure share one draw set. The sign-off command draws
+the same seeds at every corner, so the 30 samples of one row at five corners are one draw moved
+through five corners, not five independent draws. A draw that happens to spread wide or narrow
+moves all five ratios the same way, and the five goals together are little stronger than one. A
+run outside CI with ``--samples 300 --seed N`` draws another set.
 
 The figures below come from ``signoff sim signoff/badlane.toml model --corner tt,ss,ff,sf,fs -j 5
 --out build/work/model5`` on commit be8ce1e, and the sampled sigmas from the yield budget
@@ -259,22 +307,63 @@ sf      0.637   0.916   29.42    35.90    228.5    0.379     0.464     6.36
 fs      0.639   0.908   36.84    36.22    273.9    0.323     0.479     6.76
 ======  ======  ======  =======  =======  =======  ========  ========  =======
 
-======  ========  ==========  ==========  ==========  ==========  ==========  ==================
-Corner  Read SNM  Lobe sigma  Lobe sigma  Write       Write       Write       Model over
-        lobe      (model)     (sampled,   flip (mV)   sigma       sigma       sampled (low,
-        (mV)      (mV)        low/high)               (model)     (sampled)   high, write)
-======  ========  ==========  ==========  ==========  ==========  ==========  ==================
-tt      231.1     14.53       16.7/13.2   440.2       21.13       20.7        0.87, 1.10, 1.02
-ss      252.7     14.55       16.5/12.6   316.2       21.89       21.8        0.88, 1.16, 1.01
-ff      177.2     14.79       17.1/14.0   577.7       20.51       18.3        0.86, 1.05, 1.12
-sf      222.6     14.59       16.8/12.9   351.3       21.34       21.0        0.87, 1.13, 1.02
-fs      173.6     14.31       16.5/12.8   440.1       20.92       20.3        0.87, 1.11, 1.03
-======  ========  ==========  ==========  ==========  ==========  ==========  ==================
+======  ========  ==========  ==========  ==================
+Corner  Read SNM  Lobe sigma  Lobe sigma  Model over
+        lobe      (model)     (sampled,   sampled (low,
+        (mV)      (mV)        low/high)   high)
+======  ========  ==========  ==========  ==================
+tt      231.1     14.53       16.7/13.2   0.87, 1.10
+ss      252.7     14.55       16.5/12.6   0.88, 1.16
+ff      177.2     14.79       17.1/14.0   0.86, 1.05
+sf      222.6     14.59       16.8/12.9   0.87, 1.13
+fs      173.6     14.31       16.5/12.8   0.87, 1.11
+======  ========  ==========  ==========  ==================
 
-The last column gives the sigma agreement goals of ``signoff run signoff/badlane.toml`` on commit
-be8ce1e, which must lie between 0.6 and 1.4. The two lobes of the nominal cell are equal, so the
-model gives one lobe sigma for both, and the sampled sigmas of the two lobes lie on either side of
-it at every corner, by up to 16%. A sigma taken from 30 samples spreads by about 13%.
+The last column gives the read sigma agreement goals of ``signoff run signoff/badlane.toml`` on
+commit be8ce1e, which must lie between 0.6 and 1.4. The two lobes of the nominal cell are equal,
+so the model gives one lobe sigma for both, and the sampled sigmas of the two lobes lie on either
+side of it at every corner, by up to 16%. A sigma taken from 30 samples spreads by about 13%.
+
+The write figures below were taken with both sides measured. The model's come from ``signoff sim
+signoff/badlane.toml model_margins --corner tt,ss,ff,sf,fs -j 1``, which runs the same block decks
+as the model bench (run folders build/model/mm_tt, mm_ff and mm_rest), and the sampled ones from
+``signoff sim signoff/badlane.toml write_margin --corner tt --samples 30 -j 2``, one run for each
+corner (build/model/wm_tt0, wm_ss and wm_rest). All are schematic. The two sides of the nominal
+cell are equal, so one flip voltage and one sigma a side stand for both.
+
+======  ==========  ==========  ==========  ==================  ==========  ==========
+Corner  Flip, each  Sigma a     Smaller     Sampled sigma       Least of    Model over
+        side (mV)   side        flip's      (BL, BLB, smaller)  30 (mV)     sampled
+                    (model)     sigma       (mV)
+                    (mV)        (model)
+                                (mV)
+======  ==========  ==========  ==========  ==================  ==========  ==========
+tt      439.6       21.12       19.09       20.7, 18.1, 19.30   392.1       0.99
+ss      316.0       21.89       19.85       21.8, 18.7, 20.32   266.8       0.98
+ff      576.7       20.60       18.93       18.5, 17.3, 17.71   531.7       1.07
+sf      351.0       21.31       19.30       21.0, 18.1, 19.42   302.7       0.99
+fs      439.6       20.93       19.03       20.3, 17.7, 18.95   392.1       1.00
+======  ==========  ==========  ==========  ==================  ==========  ==========
+
+The last column is the write sigma agreement goal, the model's sigma of the smaller flip voltage
+over the sampled sigma of margin_mv. Taken one side at a time, the model's sigma lies within 12%
+of the BL side's sampled sigma and 17% to 19% above the BLB side's. The BLB side spreads less at
+every corner, by 6% at ff and 12% to 14% elsewhere, although the two sides are the same circuit
+mirrored. That is the shared draw set at work: the same 30 draws of the BLB pass gate happen to
+lie close together, and they do so at all five corners. The least of 30 now covers 60 writes,
+30 of each value, and it comes from the BL side at every corner but ff. Against the BL ramp alone
+(yield budget, Results) it fell by 0.3 to 0.6 mV at tt, ss, sf and fs and by 5.8 mV at ff, where
+the BLB side gives it.
+
+Each nominal flip voltage lies 0.3 to 1.0 mV below the one that a BL ramp alone gave (440.2 mV at
+tt, 316.2 at ss), because the held bitline is now fed through its own 1 kohm source, as the ramped
+one is, and the pass gate on the held side draws its current through it near the flip. With that
+source at 1 mohm the BL side gives 440.2 mV at tt and 577.7 mV at ff again.
+
+The whole model bench at tt with both sides (``signoff sim signoff/badlane.toml model --corner
+tt``, run folder build/model/model_tt) gave the same write figures as the margins bench, and the
+same access as the table below (1.349 ns against 1.312 ns on transistors, 2.8%), in 407 CPU
+seconds.
 
 Agreement with the transistors
 ------------------------------
@@ -309,6 +398,84 @@ margin at ss (13.9 sigma), so the model's yield is 100% to the printed digits an
 macros in a million fail at any corner (figure failing_ppm). The standby leakage at ff,
 3.75 nA a bit, lies within 2% of the leakage bench's 3.81 nA on the whole macro (CI run of
 commit 0027283, extracted array).
+
+Margins bench
+-------------
+
+The margins bench (``model_margins`` in signoff/badlane.toml) is the model bench without its
+whole-macro read, run as ``python3 benches/model.py --margins``. It runs the column, cell,
+amplifier and standby decks and the model in Icarus through the same functions as the model
+bench, and prints the same figures but the access and the transistor read. A corner takes 2.5 to
+2.7 CPU-minutes, most of it in the amplifier's 29 bisections, so a planted fault can rerun it at
+every corner. Its cells leave out the array, which only the whole-macro read needs, so a slip in
+the bitcell does not reach the array's extraction. Its rows hold the model's figures to the yield
+budget and to the specification:
+
+================  ==================  ============  =======  ===========================================
+Row               Figure              Limit         Corners  Reason
+================  ==================  ============  =======  ===========================================
+model_read_tail   read_margin_sigma   at least      all      each of a cell's four tails gets 4.9e-8
+                                      5.33                   (yield budget, Yield split)
+model_write_tail  write_margin_sigma  at least      all      the same, for the write of either value
+                                      5.33
+model_sense_tail  sense_margin_sigma  at least 4.5  all      each column gets 3.1e-6
+model_leakage     leakage_na_per_bit  at most 4 nA  ff       the specification's standby limit, which
+                                                             applies at ff
+================  ==================  ============  =======  ===========================================
+
+The figures below come from ``signoff sim signoff/badlane.toml model_margins --corner
+tt,ss,ff,sf,fs -j 1`` (run folders build/model/mm_tt, mm_ff and mm_rest), schematic.
+
+======  ===========  ===========  ===========  ============  ========
+Corner  Read margin  Write        Sense        Leakage       CPU time
+        (sigma)      margin       margin       (nA a bit)    (s)
+                     (sigma)      (sigma)
+======  ===========  ===========  ===========  ============  ========
+tt      15.9         20.8         18.5         0.075         161
+ss      17.4         14.4         13.9         0.005         156
+ff      12.0         28.0         22.6         3.750         157
+sf      15.3         16.5         15.7         0.685         153
+fs      12.1         21.0         17.5         0.831         157
+======  ===========  ===========  ===========  ============  ========
+
+The model leakage at ff stands 6% below the limit, and it is the margins bench's tightest row.
+
+A circuit fault caught by the model
+-----------------------------------
+
+tests/faults/pullup_at_minimum_length.patch draws the two pull-ups of the bitcell at 0.15/0.13 um
+instead of 0.15/0.25 um, as if their lines had been copied from the cell's NMOS devices. The
+model_leakage row catches it, and signoff plants it at every sign-off run, where it reruns the
+margins bench at ff alone. The figures below come from the margins bench at all five corners in a
+copy of the working tree with the patch applied (run folder build/model/fault_mm), and the
+figures without it from the table above.
+
+======  ====================  ====================  ====================
+Corner  Leakage, nA a bit     Write margin, sigma   Read margin, sigma
+        (without, with)       (without, with)       (without, with)
+======  ====================  ====================  ====================
+tt      0.075, 0.074          20.8, 14.4            15.9, 17.4
+ss      0.005, 0.005          14.4, 11.1            17.4, 17.5
+ff      3.750, 4.141          28.0, 18.5            12.0, 15.6
+sf      0.685, 0.734          16.5, 10.6            15.3, 16.9
+fs      0.831, 0.829          21.0, 16.1            12.1, 13.6
+======  ====================  ====================  ====================
+
+The shorter pull-ups raise the leakage at ff by 0.39 nA a bit, past the 4 nA limit, and move it
+by 0.05 nA a bit or less at the other corners. The stronger pull-ups cost write margin and add
+read margin, but every margin stays far beyond its tail, and the read_snm and write_margin rows
+stay met at every corner with the patch (least of 30: 156.3 mV of read SNM at fs, 204.2 mV of
+write margin at sf).
+
+The fault is a leakage fault because no slip of one size in the cell that leaves the cell working
+took a margin near its tail in trials. The cell stands 12 to 28 sigma from every tail. With the
+pass gates at the pull-down's width, 0.40 um (a cell ratio of 1), the read lobe fell to 108.6 mV
+at ff, 6.5 times its sampled sigma of 16.6 mV. With the pull-ups at 0.40/0.13 um, the write fell
+to 162.9 mV at sf, 7.4 times the BLB side's sampled sigma of 22.0 mV. Longer pass gates, also
+when narrower, raised the write margin instead of lowering it, because the kit's NMOS at the
+minimum length has the higher threshold (531 mV at 0.13 um against 424 mV at 0.25 um, ss and
+0 C, from a one-off operating point). These trials ran read_snm and write_margin with 30 samples
+on patched copies, and the copies are not kept.
 
 A circuit fault seen by the model
 ---------------------------------

@@ -1,5 +1,6 @@
 """Model bench measurements"""
 
+import math
 import os
 import pathlib
 import sys
@@ -20,6 +21,10 @@ KIT_CONSTANTS = {
     ("lv_nmos", "delvto"): 0.0039, ("lv_nmos", "factuo"): 0.005, ("lv_nmos", "dw"): 4e-9, ("lv_nmos", "dl"): 2e-9,
     ("lv_pmos", "delvto"): 0.0022, ("lv_pmos", "factuo"): 0.0033, ("lv_pmos", "dw"): 4e-9, ("lv_pmos", "dl"): 2e-9,
 }
+
+
+def single(name, kind, width, length):
+    return model.Device(kind, width, length, (model.Mos(name, kind, "d", "g", "s", width, length, 1),))
 
 
 def ramp(time, start, stop, low, high):
@@ -112,14 +117,15 @@ class Sensitivities(unittest.TestCase):
         self.assertAlmostEqual(model.term_sigma(KIT_CONSTANTS, "lv_pmos", 0.15, 0.25, "threshold"), 0.01136, places=5)
 
     def test_alter_lines_move_and_restore(self):
-        apply, undo = model.alter_lines("xcell", "XM5", "lv_nmos", 0.2, 0.13, "width", 4e-9)
+        devices = {"XM5": single("XM5", "lv_nmos", 0.2, 0.13), "XMP1": single("XMP1", "lv_pmos", 1.2, 0.3)}
+        apply, undo = model.alter_lines("xcell", devices["XM5"], "width", 4e-9)
         self.assertEqual(apply, ["alter n.xcell.xm5.nsg13_lv_nmos w = 2.04e-07"])
         self.assertEqual(undo, ["alter n.xcell.xm5.nsg13_lv_nmos w = 2e-07"])
-        apply, undo = model.alter_lines("xsa", "XMP1", "lv_pmos", 1.2, 0.3, "mobility", -0.003)
+        apply, undo = model.alter_lines("xsa", devices["XMP1"], "mobility", -0.003)
         self.assertEqual(apply, ["alter n.xsa.xmp1.nsg13_lv_pmos factuo = 0.997"])
 
     def test_central_shares_are_half_the_difference(self):
-        moves = model.perturbations({"XM1": ("lv_nmos", 0.4, 0.13)}, ["XM1"], KIT_CONSTANTS)
+        moves = model.perturbations({"XM1": single("XM1", "lv_nmos", 0.4, 0.13)}, ["XM1"], KIT_CONSTANTS)
         results = {"nominal": 200.0}
         for label, *_rest in moves[1:]:
             results[label] = 206.0 if label.endswith("_up") else 190.0
@@ -132,7 +138,7 @@ class Sensitivities(unittest.TestCase):
         self.assertEqual(model.central_shares(swapped, moves)[("XM1", "threshold")], -8.0)
 
     def test_missing_move_fails(self):
-        moves = model.perturbations({"XM1": ("lv_nmos", 0.4, 0.13)}, ["XM1"], KIT_CONSTANTS)
+        moves = model.perturbations({"XM1": single("XM1", "lv_nmos", 0.4, 0.13)}, ["XM1"], KIT_CONSTANTS)
         with self.assertRaises(model.BenchError):
             model.central_shares({"nominal": 1.0}, moves)
 
@@ -141,7 +147,7 @@ class Sensitivities(unittest.TestCase):
 
     def test_unknown_device_fails(self):
         with self.assertRaises(model.BenchError):
-            model.perturbations({"XM1": ("lv_nmos", 0.4, 0.13)}, ["XM7"], KIT_CONSTANTS)
+            model.perturbations({"XM1": single("XM1", "lv_nmos", 0.4, 0.13)}, ["XM7"], KIT_CONSTANTS)
 
 
 class NetlistAndKit(unittest.TestCase):
@@ -152,7 +158,10 @@ class NetlistAndKit(unittest.TestCase):
             "XM1 q qb VSS VSS sg13_lv_nmos w=0.40u l=0.13u",
             "XM3 q qb VDD VNW sg13_lv_pmos w=0.15u l=0.25u", ".ends bitcell"])
         devices = model.subcircuit_devices(text, "bitcell")
-        self.assertEqual(devices, {"XM1": ("lv_nmos", 0.4, 0.13), "XM3": ("lv_pmos", 0.15, 0.25)})
+        self.assertEqual(sorted(devices), ["XM1", "XM3"])
+        self.assertEqual(devices["XM1"][:3], ("lv_nmos", 0.4, 0.13))
+        self.assertEqual(devices["XM3"][:3], ("lv_pmos", 0.15, 0.25))
+        self.assertEqual(devices["XM3"].fingers[0].gate, "qb")
 
     def test_missing_subcircuit_fails(self):
         with self.assertRaises(model.BenchError):
@@ -167,6 +176,169 @@ class NetlistAndKit(unittest.TestCase):
         with tempfile.TemporaryDirectory() as folder:
             with self.assertRaises(model.BenchError):
                 model.mismatch_constants(pathlib.Path(folder) / "nokit")
+
+
+class ExtractedAmplifier(unittest.TestCase):
+    def setUp(self):
+        self.text = (ROOT / "tests" / "cases" / "sense_amp_extracted.spice").read_text()
+
+    def devices(self, text=None):
+        return model.devices_by_nets(text or self.text, "sense_amp", model.AMP_DEVICES)
+
+    def test_fingers_grouped_and_dummies_left_out(self):
+        devices = self.devices()
+        self.assertEqual([mos.name for mos in devices["XMIN1"].fingers], ["X0", "X1"])
+        self.assertEqual(devices["XMIN1"][:3], ("lv_nmos", 6.0, 0.3))
+        self.assertEqual([mos.name for mos in devices["XMN1"].fingers], ["X7", "X8"])
+        self.assertEqual(devices["XMN1"].width, 4.0)
+        self.assertEqual([mos.name for mos in devices["XMR3"].fingers], ["X15"])
+        self.assertEqual(devices["XMB1P"][:3], ("lv_pmos", 0.6, 0.25))
+
+    def test_lines_in_either_order(self):
+        lines = self.text.splitlines()
+        joined = []
+        for line in lines[2:-1]:
+            if line.startswith("+"):
+                joined[-1] += " " + line[1:]
+            else:
+                joined.append(line)
+        reversed_text = "\n".join(lines[:2] + joined[::-1] + lines[-1:])
+        self.assertEqual(self.devices(reversed_text), self.devices())
+
+    def test_schematic_devices_found_by_their_nets(self):
+        devices = self.devices((ROOT / "spice" / "sense_amp.sp").read_text())
+        for name, device in devices.items():
+            self.assertEqual([mos.name for mos in device.fingers], [name])
+        self.assertEqual(devices["XMIN1"][:3], ("lv_nmos", 6.0, 0.3))
+        self.assertEqual(devices["XMB1N"][:3], ("lv_nmos", 0.15, 0.13))
+
+    def test_missing_device_fails(self):
+        text = self.text.replace("X18 VDD out_bl sense_bl", "X18 VDD out_blb sense_bl")
+        with self.assertRaises(model.BenchError):
+            self.devices(text)
+
+    def test_fingers_of_unequal_length_fail(self):
+        text = self.text.replace("X1 drain_bl BL tail VSS sg13_lv_nmos ad=0.9p pd=6.6u as=0.51p ps=3.34u w=3u l=0.3u",
+                                 "X1 drain_bl BL tail VSS sg13_lv_nmos ad=0.9p pd=6.6u as=0.51p ps=3.34u w=3u l=0.35u")
+        with self.assertRaises(model.BenchError):
+            self.devices(text)
+
+    def test_every_finger_moves_by_the_whole_device(self):
+        device = self.devices()["XMIN1"]
+        sigma = model.term_sigma(KIT_CONSTANTS, device.kind, device.width, device.length, "threshold")
+        self.assertAlmostEqual(sigma, 0.0039 / math.sqrt(1.8), places=9)
+        apply, undo = model.alter_lines("xsa", device, "threshold", sigma)
+        self.assertEqual(apply, ["alter n.xsa.x0.nsg13_lv_nmos delvto = 0.00290689",
+                                 "alter n.xsa.x1.nsg13_lv_nmos delvto = 0.00290689"])
+        self.assertEqual(undo, ["alter n.xsa.x0.nsg13_lv_nmos delvto = 0", "alter n.xsa.x1.nsg13_lv_nmos delvto = 0"])
+
+        # the device's W moves by 4 nm, 2 nm on each of two equal fingers
+        apply, undo = model.alter_lines("xsa", device, "width", 4e-9)
+        self.assertEqual(apply, ["alter n.xsa.x0.nsg13_lv_nmos w = 3.002e-06",
+                                 "alter n.xsa.x1.nsg13_lv_nmos w = 3.002e-06"])
+        self.assertEqual(undo, ["alter n.xsa.x0.nsg13_lv_nmos w = 3e-06", "alter n.xsa.x1.nsg13_lv_nmos w = 3e-06"])
+        apply, _ = model.alter_lines("xsa", device, "length", 2e-9)
+        self.assertEqual(apply, ["alter n.xsa.x0.nsg13_lv_nmos l = 3.02e-07",
+                                 "alter n.xsa.x1.nsg13_lv_nmos l = 3.02e-07"])
+
+    def test_multiplier_counts_in_the_width(self):
+        text = ".subckt sense_amp BL BLB SAE Q VDD VSS\nX0 drain_bl BL tail VSS sg13_lv_nmos w=1.5u l=0.3u m=4\n.ends\n"
+        devices = model.devices_by_nets(text, "sense_amp", {"XMIN1": model.AMP_DEVICES["XMIN1"]})
+        self.assertEqual(devices["XMIN1"].width, 6.0)
+
+    def test_spice_numbers(self):
+        self.assertAlmostEqual(model.spice_number("0.4u"), 4e-7, places=15)
+        self.assertAlmostEqual(model.spice_number("86.49999f"), 86.49999e-15, places=22)
+        self.assertAlmostEqual(model.spice_number("4e-07"), 4e-7, places=15)
+        self.assertAlmostEqual(model.spice_number("1meg"), 1e6)
+        with self.assertRaises(model.BenchError):
+            model.spice_number("u0.4")
+
+
+class WriteSides(unittest.TestCase):
+    devices = {"XM5": single("XM5", "lv_nmos", 0.2, 0.13), "XM6": single("XM6", "lv_nmos", 0.2, 0.13)}
+
+    def flips(self, moves, nominal=(440.0, 440.0), bl_share=20.0, blb_share=20.0, starts=(VDD, VDD)):
+        """The BL side moved by XM5's threshold alone, the BLB side by XM6's alone."""
+        flips = {}
+        for label, device, term, sign, _ in moves:
+            bl, blb = nominal
+            if term == "threshold" and device == "XM5":
+                bl -= sign * bl_share
+            if term == "threshold" and device == "XM6":
+                blb -= sign * blb_share
+            flips[label] = [bl, blb, *starts]
+        return flips
+
+    def moves(self):
+        return model.perturbations(self.devices, ["XM5", "XM6"], KIT_CONSTANTS)
+
+    def test_independent_sides_of_equal_nominal(self):
+        figures, _ = model.write_figures(self.flips(self.moves()), self.moves(), VDD)
+        self.assertEqual(figures["write_bl_sigma_mv"], 20.0)
+        self.assertEqual(figures["write_blb_sigma_mv"], 20.0)
+        self.assertAlmostEqual(figures["write_min_sigma_mv"], 20.0 * math.sqrt(1 - 1 / math.pi), places=6)
+
+    def test_model_takes_the_smaller_margin_in_sigma_in_either_order(self):
+        moves = self.moves()
+        figures, _ = model.write_figures(self.flips(moves, nominal=(300.0, 440.0), blb_share=25.0), moves, VDD)
+        self.assertEqual((figures["write_mv"], figures["write_sigma_mv"]), (300.0, 20.0))
+        figures, _ = model.write_figures(self.flips(moves, nominal=(440.0, 300.0), bl_share=25.0), moves, VDD)
+        self.assertEqual((figures["write_mv"], figures["write_sigma_mv"]), (300.0, 20.0))
+
+        # a smaller flip voltage with a smaller sigma can still be the larger margin
+        figures, _ = model.write_figures(self.flips(moves, nominal=(300.0, 440.0), bl_share=10.0, blb_share=40.0),
+                                         moves, VDD)
+        self.assertEqual((figures["write_mv"], figures["write_sigma_mv"]), (440.0, 40.0))
+
+    def test_never_flipped_fails(self):
+        moves = self.moves()
+        flips = self.flips(moves)
+        flips["xm6_threshold_up"][1] = -1000.0
+        with self.assertRaises(model.BenchError):
+            model.write_figures(flips, moves, VDD)
+
+    def test_storage_off_its_rail_fails(self):
+        moves = self.moves()
+        with self.assertRaises(model.BenchError):
+            model.write_figures(self.flips(moves, starts=(VDD, 0.5)), moves, VDD)
+
+    def test_missing_move_fails(self):
+        moves = self.moves()
+        flips = self.flips(moves)
+        del flips["xm5_width_down"]
+        with self.assertRaises(model.BenchError):
+            model.write_figures(flips, moves, VDD)
+
+    def test_smaller_of_two(self):
+        # equal and independent: the mean falls by sigma over the root of pi
+        mean, sigma = model.smaller_of_two(400.0, 20.0, 400.0, 20.0, 20.0 * math.sqrt(2))
+        self.assertAlmostEqual(mean, 400.0 - 20.0 / math.sqrt(math.pi), places=6)
+        self.assertAlmostEqual(sigma, 20.0 * math.sqrt(1 - 1 / math.pi), places=6)
+
+        # far apart: the lower one, in either order
+        for order in ((100.0, 10.0, 400.0, 30.0), (400.0, 30.0, 100.0, 10.0)):
+            mean, sigma = model.smaller_of_two(*order, math.hypot(10.0, 30.0))
+            self.assertAlmostEqual(mean, 100.0, places=6)
+            self.assertAlmostEqual(sigma, 10.0, places=6)
+
+        # moving together: the lower one
+        self.assertEqual(model.smaller_of_two(300.0, 20.0, 310.0, 20.0, 0.0), (300.0, 20.0))
+        self.assertEqual(model.smaller_of_two(310.0, 25.0, 300.0, 20.0, 0.0), (300.0, 20.0))
+        with self.assertRaises(model.BenchError):
+            model.smaller_of_two(300.0, -1.0, 300.0, 20.0, 10.0)
+
+    def test_deck_ramps_match_the_bench(self):
+        deck = (ROOT / "benches" / "write_margin.sp").read_text()
+        self.assertIn(f"tran 50p {model.WRITE_STOP_NS:g}n", deck)
+        self.assertIn(f"at={model.WRITE_BL_START_NS:g}n", deck)
+        self.assertIn(f"at={model.WRITE_BLB_START_NS:g}n", deck)
+        circuit = model.write_circuit()
+        self.assertIn("Vblb blbdrive", circuit)
+        self.assertNotIn(".control", circuit)
+        control = model.write_control(self.moves()[:2], self.devices)
+        self.assertIn("alter n.xcell.xm5.nsg13_lv_nmos delvto", control)
+        self.assertEqual(control.count(f"tran 50p {model.WRITE_STOP_NS:g}n"), 2)
 
 
 class LogsAndModel(unittest.TestCase):
@@ -219,6 +391,9 @@ class LogsAndModel(unittest.TestCase):
         del values["bitline_ff"]
         with self.assertRaises(model.BenchError):
             model.parameter_text("tt", 1.2, values)
+
+    def test_unknown_option_fails(self):
+        self.assertEqual(model.main(["model.py", "--margin"]), 2)
 
     def test_not_run_by_signoff_fails(self):
         saved = {name: os.environ.pop(name) for name in list(os.environ) if name.startswith("SIGNOFF_")}
