@@ -1,0 +1,267 @@
+"""Sense amplifier layout script tests"""
+
+import json
+import os
+import struct
+import subprocess
+import sys
+import tempfile
+import unittest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+SCRIPT = os.path.join(ROOT, "layout", "sense_amp.py")
+NETLIST = os.path.join(ROOT, "spice", "sense_amp.sp")
+
+# GDS record types
+END_LIBRARY = 0x04
+STRUCTURE_NAME = 0x06
+END_STRUCTURE = 0x07
+BOUNDARY = 0x08
+TEXT = 0x0C
+LAYER = 0x0D
+XY = 0x10
+END_ELEMENT = 0x11
+STRING = 0x19
+
+METAL1, METAL2, VIA2, METAL3 = 8, 10, 29, 30
+METAL_SPACE = 0.21
+EPSILON = 1e-6
+
+
+def say(text):
+    print(f"  {text}", file=sys.stderr, flush=True)
+
+
+def layout_python():
+    python = os.environ.get("PYTHON_EXE", "")
+    if not python or not os.path.isfile(python):
+        raise RuntimeError("PYTHON_EXE must name the Python that has the klayout module")
+    return python
+
+
+def draw(output):
+    return subprocess.run([layout_python(), SCRIPT, "--output", output],
+                          capture_output=True, text=True, timeout=120)
+
+
+def constants():
+    code = ("import json, sys; sys.path.insert(0, sys.argv[1]); import sense_amp as s; "
+            "print(json.dumps({k: getattr(s, k) for k in dir(s) if k.isupper()}))")
+    result = subprocess.run([layout_python(), "-c", code, os.path.join(ROOT, "layout")],
+                            capture_output=True, text=True, timeout=60, check=True)
+    return json.loads(result.stdout)
+
+
+def port_order():
+    with open(NETLIST) as handle:
+        for line in handle:
+            if line.lower().startswith(".subckt sense_amp"):
+                return line.split()[2:]
+    raise AssertionError("no .subckt sense_amp line in spice/sense_amp.sp")
+
+
+def read_top(path, top="sense_amp"):
+    """Texts (name, layer, x, y) and boxes (layer, x1, y1, x2, y2) of one structure, in um."""
+    with open(path, "rb") as handle:
+        data = handle.read()
+    texts, boxes = [], []
+    structure = element = None
+    found = False
+    fields = {}
+    position = 0
+    while True:
+        if position + 4 > len(data):
+            raise ValueError(f"GDS ends without its library end record: {path}")
+        length, kind = struct.unpack(">HB", data[position:position + 3])
+        if length < 4 or position + length > len(data):
+            raise ValueError(f"broken GDS record at byte {position}: {path}")
+        body = data[position + 4:position + length]
+        position += length
+
+        # follow structures and elements
+        if kind == END_LIBRARY:
+            break
+        if kind == STRUCTURE_NAME:
+            structure = body.rstrip(b"\0").decode()
+            found = found or structure == top
+        elif kind == END_STRUCTURE:
+            structure = None
+        elif structure != top:
+            continue
+        elif kind in (TEXT, BOUNDARY):
+            element, fields = kind, {}
+        elif kind == LAYER:
+            fields["layer"] = struct.unpack(">h", body)[0]
+        elif kind == XY:
+            values = struct.unpack(f">{len(body) // 4}i", body)
+            fields["xy"] = [(values[k] / 1000, values[k + 1] / 1000) for k in range(0, len(values), 2)]
+        elif kind == STRING:
+            fields["name"] = body.rstrip(b"\0").decode()
+        elif kind == END_ELEMENT:
+            if element == TEXT:
+                x, y = fields["xy"][0]
+                texts.append((fields["name"], fields["layer"], x, y))
+            elif element == BOUNDARY:
+                xs = [x for x, _ in fields["xy"]]
+                ys = [y for _, y in fields["xy"]]
+                boxes.append((fields["layer"], min(xs), min(ys), max(xs), max(ys)))
+            element = None
+    if not found:
+        raise ValueError(f"no structure {top} in {path}")
+    return texts, boxes
+
+
+def intruders(boxes, layers, x1, y1, x2, y2):
+    """Boxes on the given layers that reach into the window."""
+    return [box for box in boxes if box[0] in layers
+            and box[1] < x2 - EPSILON and box[3] > x1 + EPSILON
+            and box[2] < y2 - EPSILON and box[4] > y1 + EPSILON]
+
+
+def track_window(x, width, height, depth=None):
+    """A free track widened by the metal spacing, over the whole height or one band at each edge."""
+    half = width / 2 + METAL_SPACE
+    if depth is None:
+        return [(x - half, 0.0, x + half, height)]
+    band = depth + METAL_SPACE
+    return [(x - half, 0.0, x + half, band), (x - half, height - band, x + half, height)]
+
+
+class Drawing(unittest.TestCase):
+
+    @classmethod
+    def setUpClass(cls):
+        cls.folder = tempfile.TemporaryDirectory()
+        cls.output = os.path.join(cls.folder.name, "sense_amp.gds")
+        say("drawing the sense amplifier into a scratch folder")
+        cls.result = draw(cls.output)
+        if cls.result.returncode != 0:
+            raise RuntimeError(f"layout/sense_amp.py failed:\n{cls.result.stderr}")
+        cls.texts, cls.boxes = read_top(cls.output)
+        cls.values = constants()
+
+    @classmethod
+    def tearDownClass(cls):
+        cls.folder.cleanup()
+
+    def test_outline(self):
+        say("checking the outline against WIDTH and HEIGHT")
+        xs = [box[1] for box in self.boxes] + [box[3] for box in self.boxes]
+        ys = [box[2] for box in self.boxes] + [box[4] for box in self.boxes]
+        self.assertAlmostEqual(min(xs), 0.0, places=3)
+        self.assertAlmostEqual(max(xs), 4.12, places=3)
+        self.assertAlmostEqual(self.values["WIDTH"], 4.12, places=3)
+        self.assertAlmostEqual(min(ys), 0.0, places=3)
+        self.assertAlmostEqual(max(ys), self.values["HEIGHT"], places=3)
+        self.assertLessEqual(self.values["HEIGHT"], 17.84 + EPSILON)
+
+    def test_labels_in_port_order(self):
+        say("comparing the top cell's labels with the ports of spice/sense_amp.sp")
+        self.assertEqual([name for name, *_ in self.texts], port_order())
+
+    def test_pins_at_constants(self):
+        say("checking each label against the script's pin constants")
+        where = {name: (layer, x, y) for name, layer, x, y in self.texts}
+        expected = {"BL": (METAL2, "BL_X", "BL_Y"), "BLB": (METAL2, "BLB_X", "BLB_Y"),
+                    "SAE": (METAL1, "SAE_X", "SAE_Y"), "Q": (METAL1, "Q_X", "Q_Y"),
+                    "VDD": (METAL1, "VDD_X", "VDD_Y"), "VSS": (METAL1, "VSS_X", "VSS_Y")}
+        for name, (layer, x, y) in expected.items():
+            self.assertEqual(where[name][0], layer, name)
+            self.assertAlmostEqual(where[name][1], self.values[x], places=3, msg=name)
+            self.assertAlmostEqual(where[name][2], self.values[y], places=3, msg=name)
+
+    def test_inputs_leave_top_edge(self):
+        say("checking that BL and BLB meet the top edge on Metal2 at the slice's x")
+        height = self.values["HEIGHT"]
+        for x in (0.48, 1.27):
+            found = [box for box in self.boxes if box[0] == METAL2
+                     and abs(box[1] - (x - 0.10)) < EPSILON and abs(box[3] - (x + 0.10)) < EPSILON
+                     and abs(box[4] - height) < EPSILON]
+            self.assertTrue(found, f"no Metal2 line at x = {x} on the top edge")
+
+    def test_rails_edge_to_edge(self):
+        say("checking that SAE, VDD and VSS run edge to edge on Metal1")
+        width = self.values["WIDTH"]
+        for name in ("SAE", "VDD", "VSS"):
+            _, x, y = next((layer, x, y) for text, layer, x, y in self.texts if text == name)
+            rails = [box for box in self.boxes if box[0] == METAL1 and box[1] < EPSILON
+                     and box[3] > width - EPSILON and box[2] <= y <= box[4]]
+            self.assertTrue(rails, name)
+
+    def test_metal3_tracks_free(self):
+        say("looking for Metal3 on the odd column's tracks")
+        for x in self.values["FREE_TRACKS"]:
+            for window in track_window(x, self.values["FREE_TRACK_WIDTH"], self.values["HEIGHT"]):
+                self.assertEqual(intruders(self.boxes, {METAL3}, *window), [], x)
+
+    def test_metal2_bands_free(self):
+        say("looking for Metal2 and Via2 near the edges on the odd column's tracks")
+        for x in self.values["FREE_TRACKS"]:
+            for window in track_window(x, self.values["FREE_TRACK_WIDTH"], self.values["HEIGHT"],
+                                       self.values["FREE_BAND"]):
+                self.assertEqual(intruders(self.boxes, {METAL2, VIA2}, *window), [], x)
+
+    def test_reports_progress(self):
+        say("checking the script's progress lines")
+        self.assertIn("4.12 x 17.84 um", self.result.stderr)
+        self.assertIn("wrote", self.result.stderr)
+
+
+class Windows(unittest.TestCase):
+
+    def test_track_in_the_way_is_found(self):
+        say("placing Metal3 across a free track and beside it")
+        boxes = [(METAL3, 2.60, 5.0, 2.70, 6.0), (METAL3, 1.0, 5.0, 2.54, 6.0)]
+        window = track_window(2.85, 0.20, 17.84)[0]
+        self.assertEqual(intruders(boxes, {METAL3}, *window), [boxes[0]])
+
+    def test_band_covers_both_edges(self):
+        say("placing Metal2 on a track near the bottom and in the middle")
+        boxes = [(METAL2, 3.60, 0.5, 3.70, 0.7), (METAL2, 3.60, 8.0, 3.70, 9.0)]
+        found = [box for window in track_window(3.64, 0.20, 17.84, 0.60)
+                 for box in intruders(boxes, {METAL2}, *window)]
+        self.assertEqual(found, [boxes[0]])
+
+
+class OutputPath(unittest.TestCase):
+
+    def test_refuses_other_suffix(self):
+        say("asking for a .txt output")
+        with tempfile.TemporaryDirectory() as folder:
+            output = os.path.join(folder, "sense_amp.txt")
+            result = draw(output)
+            self.assertEqual(result.returncode, 2)
+            self.assertFalse(os.path.exists(output))
+            self.assertIn("must be a .gds file", result.stderr)
+
+    def test_refuses_folder(self):
+        say("asking for a folder named like a GDS file")
+        with tempfile.TemporaryDirectory() as folder:
+            output = os.path.join(folder, "taken.gds")
+            os.mkdir(output)
+            result = draw(output)
+            self.assertEqual(result.returncode, 2)
+            self.assertEqual(os.listdir(output), [])
+
+
+class Reader(unittest.TestCase):
+
+    def test_truncated_file_fails(self):
+        say("reading a GDS cut short inside a record header")
+        with tempfile.NamedTemporaryFile(suffix=".gds") as handle:
+            handle.write(b"\x00\x06\x02\x02\x02\x58\x00\x1c")
+            handle.flush()
+            with self.assertRaises(ValueError):
+                read_top(handle.name)
+
+    def test_missing_top_fails(self):
+        say("reading a GDS without the sense_amp structure")
+        with tempfile.NamedTemporaryFile(suffix=".gds") as handle:
+            handle.write(b"\x00\x04\x04\x00")
+            handle.flush()
+            with self.assertRaises(ValueError):
+                read_top(handle.name)
+
+
+if __name__ == "__main__":
+    unittest.main()
