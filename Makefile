@@ -8,7 +8,7 @@ CORNER ?= tt
 
 GENERATED := build/generated
 
-.PHONY: all netlists update checkerboard sim model bist flow plots crossings ripple-sweep wiring extended unit test signoff pending cpu clean
+.PHONY: all netlists update checkerboard sim model bist flow plots pictures crossings ripple-sweep wiring extended unit test signoff pending cpu clean
 
 all: netlists
 
@@ -66,6 +66,10 @@ bist:
 
 flow:
 	$(PYTHON) flow/bist_flow.py
+
+# Pictures of the drawn blocks in doc/, from the built GDS
+pictures: layout
+	$(LAYOUT_PYTHON) layout/plot.py
 
 # Datasheet plots from the last sign-off run
 RUN ?= build/signoff/badlane

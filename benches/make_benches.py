@@ -536,15 +536,18 @@ def bitline_split(vdd_value=1.2):
         lines.append(f"Xload_q{bit} q{bit}_load q{bit} vbench 0 sg13g2_buf_1")
         lines.append(f"Xwire_q{bit} q{bit} 0 cparasitic c={Q_WIRE}")
     lines.append("Xwrite0 bl0 blb0 din0 dinb0 wde 0 write_driver")
-    lines += ["", "* wire loads of the drawn array and the estimated column and bus wire"]
+    # Column 0 takes an odd column's slice wire, the heavier line of a pair, so that the bench
+    # reads the slowest column.
+    lines += ["", "* wire loads of the drawn array and slices, and the estimated bus routes"]
     for bit in range(BITS):
-        lines.append(f"Xcw_bl{bit} bl{bit} 0 cparasitic c={make_badlane.bitline_ff('bl')}")
-        lines.append(f"Xcw_blb{bit} blb{bit} 0 cparasitic c={make_badlane.bitline_ff('blb')}")
+        odd = bit == 0 or bit % 2 == 1
+        lines.append(f"Xcw_bl{bit} bl{bit} 0 cparasitic c={make_badlane.bitline_ff('bl', odd)}")
+        lines.append(f"Xcw_blb{bit} blb{bit} 0 cparasitic c={make_badlane.bitline_ff('blb', odd)}")
         lines.append(f"Xcw_pair{bit} bl{bit} blb{bit} cparasitic c={make_badlane.bitline_pair_ff()}")
     for row in range(WORDS):
         lines.append(f"Xcw_wl{row} wl{row} 0 cparasitic c={make_badlane.wordline_ff()}")
     for net in ("pch_b", "wde", "sae"):
-        lines.append(f"Xcw_{net} {net} 0 cparasitic c={make_badlane.column_bus_ff()}")
+        lines.append(f"Xcw_{net} {net} 0 cparasitic c={make_badlane.column_bus_ff(net)}")
     lines.append(f"Xcw_latch_enable latch_enable 0 cparasitic c={make_badlane.latch_bus_ff()}")
     lines += ["", "* storage nodes: the read cell holds 0, the rest of column 0 holds 1"]
     for row in range(WORDS):

@@ -330,3 +330,88 @@ sigma (``signoff sim signoff/badlane.toml model_margins`` in patched copies, sch
 planted fault aims at the model's leakage instead: pull-ups at the minimum length raise it from
 3.75 to 4.14 nA a bit at ff, beyond the specification's 4 nA, while read_snm and write_margin
 stay met.
+
+Column blocks at their first DRC
+--------------------------------
+
+The precharge's BL and BLB via pads were 0.062 um2, under M1.d's 0.09, and were made 0.44 um
+tall. Standing alone, the precharge's VSS via sat 0.025 um from the end of its Metal2 line (M2.c1,
+0.05) and moved up. In the write driver the width step between the 1.6 um data device and the
+0.8 um enable device was 0.14 um from the data gate (Act.c, 0.23), so the gap between the two gates
+of each stack grew to 0.30 um, which also gives each gate contact its poly clearance. Across the
+join of precharge and write driver, two VSS vias were 0.14 um apart (V1.b) and the merged VSS
+rail needed 0.22 um to the PCH_B bus (M1.e), so one via was dropped and the bus moved up 0.04 um.
+The precharge has no VSS port, and its VSS line came out of its own extraction as a floating net,
+with BL's 0.41 fF to it counted only in series, so a substrate tie was added under the rail
+(``signoff run signoff/precharge.toml`` and ``signoff/write_driver.toml``).
+
+Precharge bench judged its own threshold vectors missing
+--------------------------------------------------------
+
+The first precharge_equalise deck left v(VDD) out of its .save, so the vectors that set its swing
+check did not exist, and ngspice's ``if`` on them only warned and passed. v(VDD) is saved now. Its
+genuine 0.006 mV at ff was then refused as a figure without its unit prefix, and the configuration
+lists the figure as printed (``as_printed``).
+
+Sense amplifier offset from one edge strap
+------------------------------------------
+
+The first extracted amplifier had a systematic offset of -11, -8 and -16 mV at tt, ss and ff
+against 1.5 mV. The substrate tie's VSS strap ran down the right edge beside out_blb and gave it
+0.55 fF more than out_bl, and the outputs move the offset by about 24 mV/fF at tt. A strap of the
+same shape was drawn beside out_bl. That left +1.0, +0.8 and +1.2 mV, which swapping the depths
+of the two cross-coupling lines turned into -1.07, -0.84 and -1.37 mV: the line nearer the inputs
+picked up more of their coupling. VSS shield lines above the upper and below the lower crossing
+brought it to -0.06, -0.04 and -0.10 mV (a finer bisection than the row's). The capacitor lines
+on Metal4, which landed from opposite ends, and a via stack on one side only, gave the drains up
+to 0.14 fF of different coupling, so both Metal4 lines run the full height and the stack is
+mirrored. BL crossed a second substrate tie that BLB did not, 2.3% more wire, so that tie was
+dropped and only its strap kept (1.6%). The planted fault sense_strap_one_side draws that edge
+strap on one side only, and the systematic offset row catches it at every corner
+(``signoff run signoff/sense_amp.toml``).
+
+Sense amplifiers did not abut
+-----------------------------
+
+Placed beside a copy and above its mirrored copy, the amplifier broke NW.f (its lower n-well ended
+0.20 um from the next amplifier's substrate tie, against 0.24), its edge straps were 0.08 um apart
+across the pair edge, and its edge via stacks clashed with the neighbour's. The n-well now stops
+0.24 um short of the edge, the straps run to the edge and merge, and the upper rail reaches the
+plate through one via on one edge only. The first core (``signoff run signoff/core.toml --only
+drc,lvs``) showed the same breaks before these changes, and passes DRC and LVS after them.
+
+Column slice over its height budget
+-----------------------------------
+
+The first drawn amplifier was 17.84 um tall, which put the slice at 2.25 + 3.54 + 2 x 17.84 =
+41.47 um against 40 um. Its stacked MIMs set the height, with VSS on the Metal5 plate edge to edge
+and TopMetal1 pads for the drains at both ends. Each drain now has its own Metal5 plate and VSS is
+one TopMetal1 sheet over both capacitors, which removes the end pads. A Metal4 VSS sheet under the
+plates hides the circuits below, which differ between the two halves, so both drains see the same
+load. The amplifier is 17.10 um tall and the slice 39.99 um (slice_height_um goal of
+signoff/core.toml), with the systematic offset at -0.17 mV and the 30-sample sigma at 6.42 mV at
+tt. The odd column's Metal3 now runs under that sheet rather than under the Metal5 plate, and its
+slice load rose by 0.6 fF.
+
+Slice load over its budget
+--------------------------
+
+The column circuits and slice wire are budgeted at 20 fF a bitline. The core's slice_load bench
+takes the core's line less the bare array's, with every other line held at AC ground as the
+array's bitline_cap bench holds them, so that coupling to the partner line counts.
+
+1. As drawn, with the odd column's lines crossing the even column's amplifier on Metal3 under the
+   Metal5 plate: 21.50 fF on the even column's BL and 24.16 fF on the odd column's at tt, 26.90 fF
+   at ff (``signoff run signoff/core.toml``, amplifier 17.84 um tall).
+2. With the shorter amplifier, whose Metal3 tracks run under a Metal4 VSS sheet: 21.60 and
+   24.77 fF at tt, 27.42 fF at ff (same run after the change).
+3. The same blocks on the schematic, with no wire at all: 21.05 fF at tt (``signoff sim
+   signoff/core.toml slice_load --schematic``). Most of it is the amplifier's input pair, whose
+   1.8 um2 gates couple BL to BLB through the tail, and whose area is set by the offset. No layout
+   can go below this figure, and a Metal4 route for the crossing lines is blocked by the
+   amplifier's capacitor lines (0.17 um from the tracks against 0.21).
+
+The budget took the blocks at 9.1 fF, where this bench gives 21.05 fF for the same schematics. The row stays unmet in
+signoff/pending with its best figure. The load it stands for is simulated: every whole-macro bench
+takes the drawn blocks extracted and the crossing's 3.17 fF (BL) and 3.56 fF (BLB) on each odd
+column, and the split rows judge the result.

@@ -20,23 +20,23 @@ LAYERS = {
 
 # Cell outline and pins (um); the odd column takes the cell mirrored about x = WIDTH / 2
 WIDTH = 4.12
-HEIGHT = 17.84
+HEIGHT = 17.10
 AXIS = WIDTH / 2
 BL_X = 0.48
 BL_Y = HEIGHT - 0.10
 BLB_X = 1.27
 BLB_Y = HEIGHT - 0.10
 SAE_X = 0.30
-SAE_Y = HEIGHT - 8.72
+SAE_Y = HEIGHT - 8.41
 Q_X = 2.06
-Q_Y = HEIGHT - 15.25
+Q_Y = HEIGHT - 14.695
 VDD_X = 0.30
-VDD_Y = HEIGHT - 10.44
+VDD_Y = HEIGHT - 10.13
 VSS_X = 0.30
-VSS_Y = HEIGHT - 7.46
+VSS_Y = HEIGHT - 7.15
 
 # Height of every Metal1 rail that reaches both edges, by net (um from the bottom edge)
-RAILS = {"VDD": (0.66, 6.56, 7.40), "VSS": (3.09, 10.38), "SAE": (9.12,)}
+RAILS = {"VDD": (0.475, 6.13, 6.97), "VSS": (2.905, 9.95), "SAE": (8.69,)}
 
 # Metal3 tracks kept free for the odd column's bitlines, and the bands at the top and bottom
 # edges where Metal2 and Via2 stay free at the same x
@@ -44,33 +44,41 @@ FREE_TRACKS = (2.85, 3.64)
 FREE_TRACK_WIDTH = 0.20
 FREE_BAND = 0.60
 
-# Drain capacitors, from spice/sense_amp.sp
-MIM_WIDTH = 2.92
-MIM_LENGTH = 6.05
+# Drain capacitors, from spice/sense_amp.sp, and their Metal5 plates (um). TopMetal1 stays half
+# its 1.64 um spacing inside every edge, so that abutted cells keep theirs apart.
+MIM_WIDTH = 2.68
+MIM_LENGTH = 6.59
+MIM_ENCLOSURE = 0.60
+PLATE_WIDTH = MIM_WIDTH + 2 * MIM_ENCLOSURE
+PLATE_LENGTH = MIM_LENGTH + 2 * MIM_ENCLOSURE
+PLATE_TOP = 0.24
+ISLAND = 0.62
+TOP_METAL_INSET = 0.82
 
 # Row and rail depths below the top edge (um)
-CORE_TOP = 1.25
-CORE_BOTTOM = 7.25
-CROSS_TOP = 3.25
-VSS_RAIL = (7.36, 7.56)
-TAIL_TOP = 7.80
-SAE_BAR = (8.47, 8.98)
-SAE_RAIL = (8.63, 8.81)
-UPPER_WELL = 8.72
-LOAD_TOP = 9.05
-VDD_RAIL = (10.36, 10.52)
-RESET_TOP = 10.70
-LATCH_VDD_RAIL = (11.20, 11.36)
-LATCH_TOP = 11.84
-LATCH_WELL = 13.20
-LATCH_BOTTOM_TOP = 13.76
-DRIVER_VSS_RAIL = (14.67, 14.83)
-DRIVER_TOP = 15.10
-DRIVER_WELL = 15.71
-BUFFER_TOP = 16.02
-LOWER_VDD_RAIL = (17.09, 17.27)
-DUMMY_BOTTOM = 17.00
-CAPACITOR_LANDING = HEIGHT / 2
+CORE_TOP = 0.94
+CORE_BOTTOM = 6.94
+CROSS_TOP = 2.94
+VSS_RAIL = (7.05, 7.25)
+TAIL_TOP = 7.49
+SAE_BAR = (8.16, 8.67)
+SAE_RAIL = (8.32, 8.50)
+UPPER_WELL = 8.41
+LOAD_TOP = 8.74
+VDD_RAIL = (10.05, 10.21)
+RESET_TOP = 10.39
+LATCH_VDD_RAIL = (10.89, 11.05)
+LATCH_TOP = 11.53
+LATCH_WELL = 12.85
+LATCH_BOTTOM_TOP = 13.205
+DRIVER_VSS_RAIL = (14.115, 14.275)
+DRIVER_TOP = 14.545
+DRIVER_WELL = 15.155
+BUFFER_TOP = 15.465
+LOWER_VDD_RAIL = (16.535, 16.715)
+DUMMY_BOTTOM = 16.445
+SHIELDS = (1.86, 3.15)
+DRAIN_LANDING = 7.73
 
 
 class Sheet:
@@ -109,6 +117,17 @@ class Sheet:
             place = self.both if mirrored else self.box
             place("metal1", x - 0.08, first - 0.05, x + 0.08, bottom + 0.05)
 
+    def plane(self, name, left, top, holes):
+        """A box centred in the cell, less some holes, drawn in strips between the holes' edges."""
+        cuts = sorted({top, HEIGHT - top} | {d for hole in holes for d in (hole[1], hole[3])})
+        for upper, lower in zip(cuts, cuts[1:]):
+            start = left
+            for x1, d1, x2, d2 in sorted(holes):
+                if d1 < lower and d2 > upper:
+                    self.box(name, start, upper, x1, lower)
+                    start = x2
+            self.box(name, start, upper, WIDTH - left, lower)
+
     def label(self, text, kind, x, d):
         self.box(f"{kind}_pin", x - 0.08, d - 0.08, x + 0.08, d + 0.08)
         number, datatype = LAYERS[f"{kind}_text"]
@@ -118,18 +137,18 @@ class Sheet:
 
 def draw_inputs(sheet):
     # bring BL and BLB from the top edge to the input gates with equal lengths
-    sheet.box("metal2", BL_X - 0.10, 0.0, BL_X + 0.10, 0.86)
-    sheet.box("metal2", BL_X - 0.10, 0.66, 1.78, 0.86)
-    sheet.box("metal2", 1.58, 0.66, 1.78, 1.175)
-    sheet.box("metal2", BLB_X - 0.10, 0.0, BLB_X + 0.10, 0.45)
-    sheet.box("metal2", BLB_X - 0.10, 0.25, 2.54, 0.45)
-    sheet.box("metal2", 2.34, 0.25, 2.54, 1.175)
+    gate = CORE_TOP - 0.22
+    sheet.box("metal2", BL_X - 0.10, 0.0, BL_X + 0.10, gate + 0.10)
+    sheet.box("metal2", BL_X - 0.10, gate - 0.10, 1.825, gate + 0.10)
+    sheet.box("metal2", BLB_X - 0.10, 0.0, BLB_X + 0.10, 0.41)
+    sheet.box("metal2", BLB_X - 0.10, 0.21, 2.54, 0.41)
+    sheet.box("metal2", 2.34, 0.21, 2.54, gate + 0.145)
 
     # contact both input gates at their top ends
     for x in (1.68, 2.44):
-        sheet.contact(x, 1.03)
-        sheet.box("metal1", x - 0.15, 0.88, x + 0.15, 1.18)
-        sheet.via(1, x, 1.03)
+        sheet.contact(x, gate)
+        sheet.box("metal1", x - 0.15, gate - 0.15, x + 0.15, gate + 0.15)
+        sheet.via(1, x, gate)
 
 
 def draw_core(sheet):
@@ -144,44 +163,43 @@ def draw_core(sheet):
 
     # Dummy fingers run down both edges past every row, tied to VSS at the rail below the core.
     sheet.both("poly", 0.15, CROSS_TOP - 0.18, 0.28, DUMMY_BOTTOM)
-    sheet.both("poly", 0.09, 7.32, 0.39, 7.62)
-    sheet.contact(0.24, 7.47, mirrored=True)
+    sheet.both("poly", 0.09, 7.01, 0.39, 7.31)
+    sheet.contact(0.24, 7.16, mirrored=True)
 
     # contact the cross-coupled gates above their fingers
-    sheet.both("poly", 0.69, 2.88, 1.09, CORE_BOTTOM + 0.18)
-    sheet.contact(0.89, 3.03, mirrored=True)
-    sheet.both("metal1", 0.785, 2.45, 0.995, 3.18)
+    sheet.both("poly", 0.69, 2.57, 1.09, CORE_BOTTOM + 0.18)
+    sheet.contact(0.89, 2.72, mirrored=True)
+    sheet.both("metal1", 0.785, 2.14, 0.995, 2.87)
 
     # cross the outputs over to the opposite gates
-    sheet.both("metal1", 0.42, 2.45, 0.58, 3.42)
-    sheet.both("metal1", 0.395, 2.45, 0.605, 3.18)
-    sheet.via(1, 0.50, 2.60)
-    sheet.via(1, WIDTH - 0.89, 2.60)
-    sheet.box("metal2", 0.355, 2.50, WIDTH - 0.745, 2.70)
-    sheet.via(1, 0.89, 3.03)
-    sheet.via(1, WIDTH - 0.50, 3.03)
-    sheet.box("metal2", 0.745, 2.93, WIDTH - 0.355, 3.13)
+    sheet.both("metal1", 0.42, 2.14, 0.58, 3.11)
+    sheet.both("metal1", 0.395, 2.14, 0.605, 2.87)
+    sheet.via(1, 0.50, 2.29)
+    sheet.via(1, WIDTH - 0.89, 2.29)
+    sheet.box("metal2", 0.355, 2.19, WIDTH - 0.745, 2.39)
+    sheet.via(1, 0.89, 2.72)
+    sheet.via(1, WIDTH - 0.50, 2.72)
+    sheet.box("metal2", 0.745, 2.62, WIDTH - 0.355, 2.82)
 
     # Without shields the line nearer the inputs picks up more of their coupling, about 1 mV of
-    # offset. VSS lines above the upper crossing and below the lower one, tied to the plate on
-    # the axis, give both crossings the same neighbours.
-    for depth in (2.17, 3.46):
+    # offset. VSS lines above the upper crossing and below the lower one, tied to the Metal4
+    # sheet on the axis, give both crossings the same neighbours.
+    for depth in SHIELDS:
         sheet.box("metal2", 0.0, depth - 0.10, WIDTH, depth + 0.10)
-        for name in ("metal3", "metal4"):
-            sheet.box(name, AXIS - 0.11, depth - 0.33, AXIS + 0.11, depth + 0.33)
-        for level in (2, 3, 4):
+        sheet.box("metal3", AXIS - 0.11, depth - 0.33, AXIS + 0.11, depth + 0.33)
+        for level in (2, 3):
             sheet.via(level, AXIS, depth)
 
     # Tie the upper shield to the edge strap at one edge only, so abutted cells' vias keep apart.
-    sheet.both("metal1", 0.0, 2.02, 0.25, 2.32)
-    sheet.via(1, WIDTH - 0.145, 2.17)
+    sheet.both("metal1", 0.0, SHIELDS[0] - 0.15, 0.25, SHIELDS[0] + 0.15)
+    sheet.via(1, WIDTH - 0.145, SHIELDS[0])
 
 
 def draw_strips(sheet):
     # Each gate strip takes one output through its cross-coupled NMOS, load PMOS and output
     # inverter, so both outputs load identical gates.
-    sheet.both("poly", 0.825, CORE_BOTTOM + 0.18, 0.955, 8.47)
-    sheet.both("poly", 0.74, 8.47, 1.04, LOAD_TOP + 1.20 + 0.21)
+    sheet.both("poly", 0.825, CORE_BOTTOM + 0.18, 0.955, SAE_BAR[0])
+    sheet.both("poly", 0.74, SAE_BAR[0], 1.04, LOAD_TOP + 1.20 + 0.21)
     sheet.both("poly", 0.765, LOAD_TOP + 1.41, 1.015, RESET_TOP + 0.60 + 0.18)
 
     # reset devices hang from the SAE bar
@@ -189,7 +207,7 @@ def draw_strips(sheet):
     sheet.both("poly", 1.45, SAE_BAR[1], 1.58, RESET_TOP + 0.15 + 0.18)
     sheet.both("poly", 1.70, TAIL_TOP - 0.18, 1.83, SAE_BAR[0])
     for x in (1.65, AXIS, WIDTH - 1.65):
-        sheet.contact(x, 8.72)
+        sheet.contact(x, UPPER_WELL)
     sheet.box("metal1", 0.0, SAE_RAIL[0], WIDTH, SAE_RAIL[1])
 
 
@@ -208,10 +226,10 @@ def draw_tail_row(sheet):
     sheet.box("metal1", AXIS - 0.105, top - 0.055, AXIS + 0.105, top + 0.38)
 
     # join the tail to the input pair over the VSS rail
-    sheet.box("metal1", AXIS - 0.105, 6.885, AXIS + 0.105, 7.175)
-    sheet.via(1, AXIS, 7.03)
+    sheet.box("metal1", AXIS - 0.105, 6.575, AXIS + 0.105, 6.865)
+    sheet.via(1, AXIS, 6.72)
     sheet.via(1, AXIS, top + 0.09)
-    sheet.box("metal2", AXIS - 0.10, 6.885, AXIS + 0.10, top + 0.235)
+    sheet.box("metal2", AXIS - 0.10, 6.575, AXIS + 0.10, top + 0.235)
     sheet.box("metal1", 0.0, VSS_RAIL[0], WIDTH, VSS_RAIL[1])
 
 
@@ -228,8 +246,8 @@ def draw_load_row(sheet):
     sheet.box("metal1", 1.72, top + 0.02, WIDTH - 1.72, top + 0.28)
 
     # tie the upper n-well between the reset devices
-    sheet.box("activ", 1.80, 9.60, WIDTH - 1.80, 9.90)
-    sheet.contact(AXIS, 9.75)
+    sheet.box("activ", 1.80, 9.29, WIDTH - 1.80, 9.59)
+    sheet.contact(AXIS, 9.44)
     sheet.box("metal1", AXIS - 0.08, top + 0.28, AXIS + 0.08, VDD_RAIL[1])
     sheet.box("metal1", 0.0, VDD_RAIL[0], WIDTH, VDD_RAIL[1])
 
@@ -262,35 +280,35 @@ def draw_substrate_tie(sheet):
 def draw_wells(sheet):
     # upper n-well from the SAE bar down, P+ implant over it except at the tie
     sheet.box("nwell", 0.0, UPPER_WELL, WIDTH, LATCH_WELL)
-    sheet.box("psd", 0.0, UPPER_WELL, WIDTH, 9.55)
-    sheet.box("psd", 0.0, 9.55, 1.74, 9.95)
-    sheet.box("psd", WIDTH - 1.74, 9.55, WIDTH, 9.95)
-    sheet.box("psd", 0.0, 9.95, WIDTH, LATCH_WELL)
+    sheet.box("psd", 0.0, UPPER_WELL, WIDTH, 9.24)
+    sheet.box("psd", 0.0, 9.24, 1.74, 9.64)
+    sheet.box("psd", WIDTH - 1.74, 9.24, WIDTH, 9.64)
+    sheet.box("psd", 0.0, 9.64, WIDTH, LATCH_WELL)
 
     # lower n-well for the drivers, tied below them
-    sheet.box("nwell", 0.0, DRIVER_WELL, WIDTH, 17.60)
-    sheet.box("psd", 0.0, DRIVER_WELL, WIDTH, 17.00)
-    sheet.box("psd", 1.28, 17.00, WIDTH, 17.36)
-    sheet.box("activ", 0.55, 17.03, 1.25, 17.33)
+    sheet.box("nwell", 0.0, DRIVER_WELL, WIDTH, 17.045)
+    sheet.box("psd", 0.0, DRIVER_WELL, WIDTH, 16.445)
+    sheet.box("psd", 1.28, 16.445, WIDTH, 16.805)
+    sheet.box("activ", 0.55, 16.475, 1.25, 16.775)
     for x in (0.73, 1.07):
-        sheet.contact(x, 17.18)
+        sheet.contact(x, 16.625)
     sheet.box("metal1", 0.0, LOWER_VDD_RAIL[0], WIDTH, LOWER_VDD_RAIL[1])
 
 
 def draw_links(sheet):
     # carry each output down to its load and reset drains
-    sheet.both("metal1", 0.415, 6.855, 0.625, 7.145)
-    sheet.via(1, 0.52, 7.00, mirrored=True)
-    sheet.both("metal2", 0.42, 6.855, 0.62, 7.55)
-    sheet.both("metal2", 0.42, 7.35, 1.32, 7.55)
-    sheet.both("metal2", 1.12, 7.35, 1.32, LOAD_TOP + 0.395)
+    sheet.both("metal1", 0.415, 6.545, 0.625, 6.835)
+    sheet.via(1, 0.52, 6.69, mirrored=True)
+    sheet.both("metal2", 0.42, 6.545, 0.62, 7.24)
+    sheet.both("metal2", 0.42, 7.04, 1.32, 7.24)
+    sheet.both("metal2", 1.12, 7.04, 1.32, LOAD_TOP + 0.395)
     sheet.via(1, 1.22, LOAD_TOP + 0.25, mirrored=True)
     sheet.both("metal1", 1.115, LOAD_TOP + 0.10, 1.325, LOAD_TOP + 0.40)
 
     # carry each drain down to its reset device and its capacitor
-    sheet.both("metal1", 1.23, 6.855, 1.745, 7.145)
-    sheet.via(1, 1.64, 7.00, mirrored=True)
-    sheet.both("metal2", 1.54, 6.855, 1.74, RESET_TOP + 0.295)
+    sheet.both("metal1", 1.23, 6.545, 1.745, 6.835)
+    sheet.via(1, 1.64, 6.69, mirrored=True)
+    sheet.both("metal2", 1.54, 6.545, 1.74, RESET_TOP + 0.295)
     sheet.via(1, 1.64, RESET_TOP + 0.15, mirrored=True)
     sheet.both("metal1", 1.535, RESET_TOP + 0.005, 1.88, RESET_TOP + 0.295)
 
@@ -324,8 +342,8 @@ def draw_latch(sheet):
     # NMOS stacks, VSS at the ends and the latch nodes facing each other across a break
     sheet.both("activ", 0.525, bottom - 0.80, 1.415, bottom)
     sheet.both("activ", 0.995, bottom - 0.60, 1.955, bottom)
-    sheet.column(0.675, bottom - 0.68, bottom - 0.12, mirrored=True, metal=False)
-    sheet.both("metal1", 0.595, bottom - 0.73, 0.755, DRIVER_VSS_RAIL[0])
+    sheet.column(0.675, bottom - 0.40, bottom - 0.12, mirrored=True, metal=False)
+    sheet.both("metal1", 0.595, bottom - 0.45, 0.755, DRIVER_VSS_RAIL[0])
     sheet.contact(1.805, bottom - 0.45, mirrored=True)
 
 
@@ -358,7 +376,7 @@ def draw_drivers(sheet):
 def draw_bottom_routes(sheet):
     boundary = DRIVER_TOP + 0.61
     level_a = LATCH_TOP + 1.02
-    level_b = LATCH_TOP + 1.46
+    level_b = level_a + 0.435
 
     # take the latch PMOS drains down, qb to level A and q through Metal2 to level B
     drop = LATCH_TOP + 0.46
@@ -423,67 +441,66 @@ def draw_bottom_routes(sheet):
     sheet.box("metal2", AXIS - 0.10, DRIVER_TOP + 0.005, AXIS + 0.10, BUFFER_TOP + 0.325)
 
     # tie the lower VDD rail to the latch's on Metal3
-    sheet.box("metal1", AXIS - 0.105, 11.16, AXIS + 0.105, 11.46)
-    sheet.via(1, AXIS, 11.31)
-    sheet.box("metal2", AXIS - 0.10, 11.165, AXIS + 0.10, 11.885)
-    sheet.via(2, AXIS, 11.31)
-    sheet.box("metal3", AXIS - 0.10, 11.165, AXIS + 0.10, 17.325)
-    sheet.via(2, AXIS, 17.18)
-    sheet.box("metal2", AXIS - 0.10, 16.755, AXIS + 0.10, 17.475)
-    sheet.via(1, AXIS, 17.18)
-    sheet.box("metal1", AXIS - 0.105, 17.035, AXIS + 0.105, 17.325)
+    upper = sum(LATCH_VDD_RAIL) / 2 + 0.03
+    lower = sum(LOWER_VDD_RAIL) / 2
+    sheet.box("metal1", AXIS - 0.105, upper - 0.15, AXIS + 0.105, upper + 0.15)
+    sheet.via(1, AXIS, upper)
+    sheet.box("metal2", AXIS - 0.10, upper - 0.145, AXIS + 0.10, upper + 0.575)
+    sheet.via(2, AXIS, upper)
+    sheet.box("metal3", AXIS - 0.10, upper - 0.145, AXIS + 0.10, lower + 0.145)
+    sheet.via(2, AXIS, lower)
+    sheet.box("metal2", AXIS - 0.10, lower - 0.425, AXIS + 0.10, lower + 0.295)
+    sheet.via(1, AXIS, lower)
+    sheet.box("metal1", AXIS - 0.105, lower - 0.145, AXIS + 0.105, lower + 0.145)
 
 
 def draw_capacitors(sheet):
-    # VSS plate under both capacitors, edge to edge so that neighbouring plates join
-    plate = (1.97, HEIGHT - 1.97)
-    sheet.box("metal5", 0.0, plate[0], WIDTH, plate[1])
-    left = (WIDTH - MIM_WIDTH) / 2
-    first = (plate[0] + 0.60, plate[0] + 0.60 + MIM_LENGTH)
-    second = (HEIGHT - first[1], HEIGHT - first[0])
-    sheet.box("mim", left, first[0], left + MIM_WIDTH, first[1])
-    sheet.box("mim", left, second[0], left + MIM_WIDTH, second[1])
+    # Each drain is the Metal5 plate of its own capacitor, the second plate the first turned
+    # half a turn about the cell centre.
+    left = (WIDTH - PLATE_WIDTH) / 2
+    first = (PLATE_TOP, PLATE_TOP + PLATE_LENGTH)
+    for top, bottom in (first, (HEIGHT - first[1], HEIGHT - first[0])):
+        sheet.box("metal5", left, top, left + PLATE_WIDTH, bottom)
+        sheet.box("mim", left + MIM_ENCLOSURE, top + MIM_ENCLOSURE,
+                  left + MIM_ENCLOSURE + MIM_WIDTH, bottom - MIM_ENCLOSURE)
+        for k in range(-2, 3):
+            sheet.square("topvia1", AXIS, (top + bottom) / 2 + 0.84 * k, 0.42)
 
-    # The second capacitor is the first turned half a turn about the cell centre, so both
-    # top plates reach their drains through the same shapes.
-    for turned in (False, True):
-        def place(name, x1, d1, x2, d2):
-            if turned:
-                x1, x2, d1, d2 = WIDTH - x1, WIDTH - x2, HEIGHT - d1, HEIGHT - d2
-            sheet.box(name, x1, d1, x2, d2)
+    # VSS on TopMetal1 over both capacitors, down through a Metal5 island between the plates
+    sheet.box("topmetal1", TOP_METAL_INSET, TOP_METAL_INSET, WIDTH - TOP_METAL_INSET,
+              HEIGHT - TOP_METAL_INSET)
+    sheet.square("metal5", AXIS, HEIGHT / 2, ISLAND)
+    sheet.square("topvia1", AXIS, HEIGHT / 2, 0.42)
+    sheet.via(4, AXIS, HEIGHT / 2)
 
-        place("topmetal1", 0.82, 0.82, 2.46, first[1] - 0.72)
-        for k in range(5):
-            place("topvia1", 1.43, first[0] + 0.36 + 0.84 * k, 1.85, first[0] + 0.78 + 0.84 * k)
-        place("topvia1", 1.43, 1.24, 1.85, 1.66)
-        place("metal5", 1.33, 1.14, 1.95, 1.76)
-        place("via4", 1.545, 1.355, 1.735, 1.545)
 
-        # Each Metal4 line runs the full height, so both drains pass over the same circuits.
-        place("metal4", 1.54, 1.305, 1.74, HEIGHT - 1.305)
+def draw_drain_landings(sheet):
+    # Take each drain line up to its plate, the second landing the first turned half a turn.
+    # The first keeps clear of the tail's Metal2 and the second keeps Metal3 off the free track,
+    # so the second stands 0.04 um left of the exact image.
+    landings = ((1.64, DRAIN_LANDING, 0.10, 0.10),
+                (WIDTH - 1.68, HEIGHT - DRAIN_LANDING, 0.105, 0.14))
+    for x, depth, left, right in landings:
+        sheet.box("metal2", x - left, depth - 0.145, x + right, depth + 0.145)
+        for name in ("metal3", "metal4"):
+            sheet.box(name, x - 0.10, depth - 0.375, x + 0.10, depth + 0.375)
+        for level in (2, 3, 4):
+            sheet.via(level, x, depth)
 
-    # land each capacitor on its drain line
-    for x, left, right in ((1.68, 0.14, 0.105), (WIDTH - 1.68, 0.105, 0.14)):
-        sheet.box("metal4", x - left, CAPACITOR_LANDING - 0.145, x + right, CAPACITOR_LANDING + 0.145)
-        sheet.box("metal2", x - left, CAPACITOR_LANDING - 0.145, x + right, CAPACITOR_LANDING + 0.145)
-        sheet.box("metal3", x - 0.10, CAPACITOR_LANDING - 0.375, x + 0.10, CAPACITOR_LANDING + 0.375)
-        sheet.via(2, x, CAPACITOR_LANDING)
-        sheet.via(3, x, CAPACITOR_LANDING)
+    # A VSS sheet on Metal4 under both plates hides the circuits below, which differ between
+    # the two halves of the cell, so both drains see the same load.
+    holes = [(x - 0.34, depth - 0.615, x + 0.34, depth + 0.615) for x, depth, _, _ in landings]
+    sheet.plane("metal4", left=(WIDTH - PLATE_WIDTH) / 2, top=PLATE_TOP, holes=holes)
 
 
 def draw_plate_ties(sheet):
-    # stack vias from the driver VSS rail up to the capacitor plate
+    # stack vias from the driver VSS rail up to the Metal4 sheet
     middle = (DRIVER_VSS_RAIL[0] + DRIVER_VSS_RAIL[1]) / 2
     sheet.box("metal1", 1.075, middle - 0.15, 1.505, middle + 0.15)
-    for name in ("metal2", "metal3", "metal4"):
+    for name in ("metal2", "metal3"):
         sheet.box(name, 1.08, middle - 0.36, 1.28, middle + 0.36)
-    for level in (1, 2, 3, 4):
+    for level in (1, 2, 3):
         sheet.via(level, 1.18, middle)
-
-    # Mirror the stack's Metal4 on the right, where Metal3 stays free, so that both drain lines
-    # pass the same VSS.
-    sheet.box("metal4", WIDTH - 1.28, middle - 0.36, WIDTH - 1.08, middle + 0.36)
-    sheet.via(4, WIDTH - 1.18, middle)
     sheet.box("metal1", 0.0, DRIVER_VSS_RAIL[0], WIDTH, DRIVER_VSS_RAIL[1])
 
 
@@ -516,6 +533,7 @@ def build():
     draw_drivers(sheet)
     draw_bottom_routes(sheet)
     draw_capacitors(sheet)
+    draw_drain_landings(sheet)
     draw_plate_ties(sheet)
     draw_labels(sheet)
     return layout, cell

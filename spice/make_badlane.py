@@ -7,13 +7,20 @@ import sys
 WORDS = 16
 BITS = 16
 
-# Drawn pitch of a cell and the estimated wire of the column circuits, which are not drawn
+# Drawn pitch of a cell, and the estimated wire of what is not drawn yet
 CELL_WIDTH_UM = 2.06
 CELL_HEIGHT_UM = 2.82
 WIRE_FF_PER_UM = 0.1
-COLUMN_CIRCUIT_UM = 20.0
 CONTROL_ROUTE_UM = 30.0
 LATCH_SPAN_UM = 80.0
+
+# The precharge, write driver and sense amplifier are drawn and bring their own wire, the buses
+# along the 16 columns included. The joins between them lie in no block. The odd column's BL and
+# BLB cross the even column's amplifier on Metal3, which adds to each line the odd column's slice
+# load less the even column's (slice_load bench of signoff/core.toml at tt). SAE joins its two
+# rows of amplifiers beside column 0 over one amplifier's height.
+SLICE_PASS_OVER_FF = {"bl": 3.17, "blb": 3.56}
+SAE_JOIN_UM = 17.10
 
 # Wire of the drawn array, for the schematic benches that type out their cells: the extracted
 # array's line capacitance less the schematic array's, both from the bitline_cap bench at tt.
@@ -30,14 +37,16 @@ def wire_ff(length_um):
     return f"{length_um * WIRE_FF_PER_UM:.2f}f"
 
 
-def column_wire_ff():
-    return wire_ff(COLUMN_CIRCUIT_UM)
+def pass_over_ff(line="bl"):
+    return f"{SLICE_PASS_OVER_FF[line]:.2f}f"
 
 
-def bitline_ff(line="bl"):
-    """A line's wire to ground: the drawn array's less the part to its partner, and the column
-    circuits' estimated wire."""
-    wire = ARRAY_BITLINE_WIRE_FF[line] - ARRAY_BITLINE_PAIR_FF + COLUMN_CIRCUIT_UM * WIRE_FF_PER_UM
+def bitline_ff(line="bl", odd=False):
+    """A line's wire to ground for the benches that type out their cells: the drawn array's less
+    the part to its partner, and an odd column's Metal3 over the even column's amplifier."""
+    wire = ARRAY_BITLINE_WIRE_FF[line] - ARRAY_BITLINE_PAIR_FF
+    if odd:
+        wire += SLICE_PASS_OVER_FF[line]
     return f"{wire:.2f}f"
 
 
@@ -50,8 +59,9 @@ def wordline_ff():
     return f"{ARRAY_WORDLINE_WIRE_FF:.2f}f"
 
 
-def column_bus_ff():
-    return wire_ff(BITS * CELL_WIDTH_UM + CONTROL_ROUTE_UM)
+def column_bus_ff(net="pch_b"):
+    """The route from the control to the column slices, and SAE's join of its two rows."""
+    return wire_ff(CONTROL_ROUTE_UM + (SAE_JOIN_UM if net == "sae" else 0.0))
 
 
 def latch_bus_ff():
@@ -63,8 +73,6 @@ def netlist(name="badlane", split=False):
     array_supply, column_supply, row_supply = (
         ("VDD_ARRAY", "VDD_COLUMN", "VDD_ROW") if split else ("VDD", "VDD", "VDD"))
     supplies = " ".join(dict.fromkeys((array_supply, column_supply, row_supply)))
-    column_wire = column_wire_ff()
-    column_bus = column_bus_ff()
     latch_bus = latch_bus_ff()
 
     address = " ".join(f"A{i}" for i in range(4))
@@ -115,15 +123,19 @@ def netlist(name="badlane", split=False):
 
     out += [
         "",
-        "* estimated wire loads of the circuits around the array",
-        f"* The array is drawn and brings its own wire. The column circuits and the buses are not drawn,"
-        f" so {WIRE_FF_PER_UM} fF/um stands for them.",
+        "* drawn wire between the blocks of the column slices",
     ]
-    for c in range(BITS):
-        out.append(f"Xcw_bl{c} bl{c} VSS cparasitic c={column_wire}")
-        out.append(f"Xcw_blb{c} blb{c} VSS cparasitic c={column_wire}")
+    for c in range(1, BITS, 2):
+        out.append(f"Xcw_bl{c} bl{c} VSS cparasitic c={pass_over_ff('bl')}")
+        out.append(f"Xcw_blb{c} blb{c} VSS cparasitic c={pass_over_ff('blb')}")
+    out += [
+        "",
+        "* estimated wire loads of the circuits that are not drawn yet",
+        f"* The rows, control, timer and latches are schematics, so {WIRE_FF_PER_UM} fF/um stands for"
+        " their routes.",
+    ]
     for net in ("pch_b", "wde", "sae"):
-        out.append(f"Xcw_{net} {net} VSS cparasitic c={column_bus}")
+        out.append(f"Xcw_{net} {net} VSS cparasitic c={column_bus_ff(net)}")
     out.append(f"Xcw_latch_enable latch_enable VSS cparasitic c={latch_bus}")
     out += [f".ends {name}", ""]
     return "\n".join(out)

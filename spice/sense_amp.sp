@@ -16,10 +16,13 @@ XMTAIL tail SAE VSS VSS sg13_lv_nmos w=1.2u l=0.13u
 * 26 fF on each input drain lengthens the integration, so the latch NMOS offset reaches the
 * input at 1.07 times its threshold at tt instead of 2.6. MIM because a MOS capacitor of the same
 * value draws about 5 nA of gate current at ff with the node at VDD in standby.
-* Drawn 2.92 by 6.05 um, the area of a 4.2 um square within 0.2%, so that both stack in one
+* Drawn 2.68 by 6.59 um, the area of a 4.2 um square within 0.2%, so that both stack in one
 * column over the amplifier. A square would need a 5.4 um Metal5 plate, wider than the slot.
-XCD1 drain_bl VSS cap_cmim w=2.92u l=6.05u
-XCD2 drain_blb VSS cap_cmim w=2.92u l=6.05u
+* The drains are the Metal5 plates and VSS the TopMetal1 over both, because TopMetal1 pads
+* for the drains at the cell's ends would not fit its 17.1 um. The top plate is the first
+* terminal, so VSS comes first.
+XCD1 VSS drain_bl cap_cmim w=2.68u l=6.59u
+XCD2 VSS drain_blb cap_cmim w=2.68u l=6.59u
 
 * cross-coupled NMOS
 * Largest offset term but at ss, 1.6 um2 for 3.1 mV at the device and 3.3 mV at the input (tt).

@@ -153,7 +153,7 @@ class Drawing(unittest.TestCase):
         self.assertAlmostEqual(self.values["WIDTH"], 4.12, places=3)
         self.assertAlmostEqual(min(ys), 0.0, places=3)
         self.assertAlmostEqual(max(ys), self.values["HEIGHT"], places=3)
-        self.assertLessEqual(self.values["HEIGHT"], 17.84 + EPSILON)
+        self.assertLessEqual(self.values["HEIGHT"], 17.10 + EPSILON)
 
     def test_labels_in_port_order(self):
         say("comparing the top cell's labels with the ports of spice/sense_amp.sp")
@@ -188,6 +188,14 @@ class Drawing(unittest.TestCase):
                      and box[3] > width - EPSILON and box[2] <= y <= box[4]]
             self.assertTrue(rails, name)
 
+    def test_rails_match_constant(self):
+        say("comparing the full-width Metal1 rails with RAILS, which the core reads")
+        width = self.values["WIDTH"]
+        drawn = sorted(round((box[2] + box[4]) / 2, 3) for box in self.boxes if box[0] == METAL1
+                       and box[1] < EPSILON and box[3] > width - EPSILON)
+        listed = sorted(round(y, 3) for heights in self.values["RAILS"].values() for y in heights)
+        self.assertEqual(drawn, listed)
+
     def test_metal3_tracks_free(self):
         say("looking for Metal3 on the odd column's tracks")
         for x in self.values["FREE_TRACKS"]:
@@ -203,7 +211,7 @@ class Drawing(unittest.TestCase):
 
     def test_reports_progress(self):
         say("checking the script's progress lines")
-        self.assertIn("4.12 x 17.84 um", self.result.stderr)
+        self.assertIn("4.12 x 17.10 um", self.result.stderr)
         self.assertIn("wrote", self.result.stderr)
 
 
@@ -212,13 +220,13 @@ class Windows(unittest.TestCase):
     def test_track_in_the_way_is_found(self):
         say("placing Metal3 across a free track and beside it")
         boxes = [(METAL3, 2.60, 5.0, 2.70, 6.0), (METAL3, 1.0, 5.0, 2.54, 6.0)]
-        window = track_window(2.85, 0.20, 17.84)[0]
+        window = track_window(2.85, 0.20, 17.10)[0]
         self.assertEqual(intruders(boxes, {METAL3}, *window), [boxes[0]])
 
     def test_band_covers_both_edges(self):
         say("placing Metal2 on a track near the bottom and in the middle")
         boxes = [(METAL2, 3.60, 0.5, 3.70, 0.7), (METAL2, 3.60, 8.0, 3.70, 9.0)]
-        found = [box for window in track_window(3.64, 0.20, 17.84, 0.60)
+        found = [box for window in track_window(3.64, 0.20, 17.10, 0.60)
                  for box in intruders(boxes, {METAL2}, *window)]
         self.assertEqual(found, [boxes[0]])
 

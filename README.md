@@ -101,9 +101,10 @@ listed in signoff/pending.
 
 | command | what it runs | time |
 |---|---|---|
-| `make layout` | draws the array and its dummy ring into build/gds/array.gds | seconds |
-| `make rules` | the project's own check of LU.b and the wide-metal spacing rules on the drawn array | seconds |
-| `make checkerboard` | the checkerboard pattern at tt, access time and bit errors | up to about 30 minutes; the slowest corner took 28 CPU-minutes in CI |
+| `make layout` | draws every block and the core into build/gds/ | seconds |
+| `make rules` | the project's own check of LU.b and the wide-metal spacing rules on every drawn GDS | seconds |
+| `make pictures` | the layout pictures in doc/ from the built GDS | seconds |
+| `make checkerboard` | the checkerboard pattern at tt (CORNER=ss for another), access time and bit errors; prints a line every two cycles | about 20 minutes |
 | `make model CORNER=ss` | the model bench at one corner: block decks, the model in Icarus and a four-cycle read on transistors | 10 minutes at tt and ff, about 30 at ss and fs |
 | `make bist` | the self-test controller around the model, its planted memory faults and its reset test | seconds |
 | `make flow` | the self-test controller through the kit's OpenROAD flow, timed at the slow and fast corners | about 2 minutes |
@@ -111,38 +112,62 @@ listed in signoff/pending.
 | `make sim BENCH=read_snm CORNER=sf` | one bench at one corner while designing | 1 to 10 minutes |
 | `make test` | the unit tests, the rules, `signoff run` on each configuration in signoff/, the pending list and each bench's CPU time | about an hour on 8 cores; the model bench at ss and fs takes the longest |
 | `make crossings` | each block's shortest bench at the crossings of the ranges (doc/crossings.rst) | about 30 minutes on 4 cores |
+| `make wiring` | a write and its read at ss and sf with every extracted wire capacitance times 1.2 (doc/crossings.rst) | about 20 minutes on 2 cores |
 | `make ripple-sweep` | a write and its read at eight phases of the supply ripple, five corners (doc/ripple_sweep.rst) | about an hour on 4 cores |
 | `make extended` | the full 16-word pattern on the extracted array at ss, in four parts side by side (doc/extended_run.rst) | about 80 minutes on 4 cores |
 
 The long jobs print each run as it ends, and `signoff run` prints each check as it ends. Each
 part of the extended run is a single transient of 16 cycles, so its deck also prints a line to
-its log every four cycles, and `make extended` passes each line on as it comes. After a
-change to spice/make_array.py, spice/make_badlane.py or benches/make_benches.py, run `make update`
-and commit the regenerated files with the script.
+its log every four cycles, and `make extended` passes each line on as it comes, as `make
+checkerboard` does with its deck's line every two cycles. After a change to spice/make_array.py,
+spice/make_core.py, spice/make_badlane.py or benches/make_benches.py, run `make update` and commit
+the regenerated files with the script.
 
 ## Layout
 
-layout/array.py draws the bitcell at the sizes of spice/bitcell.sp with klayout.db, places it 16
-by 16 with mirroring so that neighbours share contacts and wells, and adds the dummy ring and the
-substrate and well ties. BL and BLB of each column, each WL, VDD, VNW and VSS are labelled on metal
-at the array's edge. signoff/array.toml judges its DRC, LVS and extraction, and the bitline
-capacitance of the extracted array. layout/plot.py draws the pictures in doc/ from the built GDS.
-Only the array is drawn. The column and row circuits are simulated as schematics with an
-estimated wire load of 0.1 fF/um.
+The array and the column slice below it are drawn, each block by its own klayout.db script that
+writes build/gds/.
 
-![array](doc/array_layout.png)
+| block | script | size (um) | configuration and its own row |
+|---|---|---|---|
+| array with its dummy ring | layout/array.py | 38.28 by 55.32 | signoff/array.toml, bitline capacitance |
+| precharge, one column | layout/precharge.py | 2.06 by 2.25 | signoff/precharge.toml, equalisation at the end of the low phase |
+| write driver, one column | layout/write_driver.py | 2.06 by 3.54 | signoff/write_driver.toml, BL pull-down time |
+| sense amplifier, one column | layout/sense_amp.py | 4.12 by 17.84 | signoff/sense_amp.toml, systematic offset |
+| core: the array and 16 column slices | layout/core.py | 38.28 by 96.79 | signoff/core.toml, DRC and LVS as one cell, slice load on a bitline |
+
+layout/array.py places the bitcell 16 by 16 with mirroring, so that neighbours share contacts and
+wells, and adds the dummy ring and the substrate and well ties. The column slice continues each
+bitline pair straight down on Metal2: the precharge, the write driver and the sense amplifiers of
+a pair of columns sit one above the other under the pair, the odd column's blocks mirrored. The
+amplifiers are 4.12 um wide, so the even column's amplifier sits above the odd column's, and the
+odd column's BL and BLB cross the upper amplifier on Metal3, on tracks of equal length that the
+amplifier keeps free. Each matched pair of the amplifier is drawn mirror-symmetric about the
+cell's centre line in one orientation, with poly dummies at both edges, and its two MIM drain
+capacitors are stacked over it. layout/core.py reads the blocks' GDS files, places them by
+abutment and ties the two rows of amplifiers to SAE, VDD and VSS on Metal2 straps beside column 0.
+layout/plot.py draws the pictures in doc/ from the built GDS (`make pictures`).
+
+The row circuits, the control, the sense timer and the input latches are not drawn yet. They are
+simulated as schematics, with 0.1 fF/um of estimated wire on their routes to the array and the
+column slices. The drawn wiring is extracted for capacitance only, and its capacitance is typical
+at every corner: the corners' res and cap keys select the kit's resistor and capacitor models but
+do not move Magic's wire capacitance. `make wiring` runs a write and its read at ss and sf with
+every extracted wire capacitance times 1.2 (doc/crossings.rst).
+
+![core](doc/core_layout.png)
 
 ## Layout of the project
 
 | folder | content |
 |---|---|
-| spice/ | one block a file; array.sp and badlane.sp are typed out by their scripts |
+| spice/ | one block a file; array.sp, core.sp and badlane.sp are typed out by their scripts |
 | model/ | the timed SystemVerilog model and its four-cycle testbench |
 | rtl/ | the March C- self-test controller |
 | flow/ | the controller's OpenROAD flow, constraints and timing script |
 | benches/ | ngspice testbenches, the deck writer and the waveform measurements |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | unit tests, their inputs in tests/cases/, planted faults in tests/faults/ |
-| layout/ | the array drawing, its pictures and the rule script |
+| layout/ | one drawing script a block, the core's placement, the pictures and the rule script |
 | sweeps/ | the configuration of the runs outside CI |
 | doc/ | datasheet and its plot script, model, self-test controller and flow, yield budget, design review, design failures, crossings, ripple sweep, extended run |
