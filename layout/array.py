@@ -1,22 +1,19 @@
 #!/usr/bin/env python3
 # Badlane array layout
 
-import argparse
 import os
 import sys
 
 import klayout.db as db
+
+import drawing
+from drawing import box, layer, square
 
 ROWS = 16
 COLUMNS = 16
 HERE = os.path.dirname(os.path.abspath(__file__))
 DEFAULT_OUTPUT = os.path.join(os.path.dirname(HERE), "build", "gds", "array.gds")
 
-LAYERS = {
-    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "metal1": (8, 0), "metal1_pin": (8, 2),
-    "metal1_text": (8, 25), "via1": (19, 0), "metal2": (10, 0), "metal2_pin": (10, 2),
-    "metal2_text": (10, 25), "psd": (14, 0), "nwell": (31, 0),
-}
 
 # Cell pitch and track positions (um, normal orientation)
 # The NMOS stack sits beside the shared VSS and wordline contacts at x = 0, the PMOS stack beside
@@ -40,17 +37,6 @@ PULL_UP = (0.15, 0.25)
 PASS_GATE = (0.20, 0.13)
 
 
-def layer(layout, name):
-    number, datatype = LAYERS[name]
-    return layout.layer(number, datatype)
-
-
-def box(cell, layout, name, x1, y1, x2, y2):
-    cell.shapes(layer(layout, name)).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-
-def square(cell, layout, name, x, y, size):
-    box(cell, layout, name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
 
 def draw_bitcell(layout, name, ring_row=False):
@@ -259,25 +245,13 @@ def build():
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Draw the 16x16 array and its dummy ring.")
-    parser.add_argument("--output", default=DEFAULT_OUTPUT, help="GDS file to write")
-    args = parser.parse_args(argv)
+    def summary(top):
+        outline = top.dbbox()
+        return (f"cell {WIDTH:.2f} x {HEIGHT:.2f} um, array {outline.width():.2f} x "
+                f"{outline.height():.2f} um")
 
-    # check the output path
-    output = os.path.abspath(args.output)
-    if not output.endswith(".gds") or os.path.isdir(output):
-        print(f"array: output must be a .gds file: {args.output}", file=sys.stderr)
-        return 2
-
-    # draw and write
-    layout, top = build()
-    box_um = top.dbbox()
-    os.makedirs(os.path.dirname(output), exist_ok=True)
-    layout.write(output)
-    print(f"array: cell {WIDTH:.2f} x {HEIGHT:.2f} um, array {box_um.width():.2f} x "
-          f"{box_um.height():.2f} um", file=sys.stderr)
-    print(f"array: wrote {output}", file=sys.stderr)
-    return 0
+    return drawing.main(argv, "array", "Draw the 16x16 array and its dummy ring.", DEFAULT_OUTPUT,
+                        build, summary)
 
 
 if __name__ == "__main__":

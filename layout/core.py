@@ -1,12 +1,14 @@
 #!/usr/bin/env python3
 # Badlane core: the array and its 16 column slices
 
-import argparse
 import importlib.util
 import os
 import sys
 
 import klayout.db as db
+
+import drawing
+from drawing import box, layer
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 
@@ -30,11 +32,6 @@ BLOCKS = ("array", "precharge", "write_driver", "sense_amp")
 COLUMNS = array_layout.COLUMNS
 PAIR = 2 * array_layout.WIDTH
 
-LAYERS = {
-    "metal1": (8, 0), "metal1_pin": (8, 2), "metal1_text": (8, 25), "via1": (19, 0),
-    "metal2": (10, 0), "metal2_pin": (10, 2), "metal2_text": (10, 25), "via2": (29, 0),
-    "metal3": (30, 0), "metal3_pin": (30, 2), "metal3_text": (30, 25),
-}
 TEXT_DATATYPE = 25
 PIN_DATATYPE = 2
 
@@ -57,13 +54,6 @@ STRAP = 0.24
 PAD = 0.29
 
 
-def layer(layout, name):
-    number, datatype = LAYERS[name]
-    return layout.layer(number, datatype)
-
-
-def box(cell, layout, name, x1, y1, x2, y2):
-    cell.shapes(layer(layout, name)).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
 
 
 def pair_left(pair):
@@ -226,29 +216,13 @@ def join_rows(top, layout, amp):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Place the array and its 16 column slices.")
-    parser.add_argument("--output", default=DEFAULT_OUTPUT, help="GDS file to write")
-    args = parser.parse_args(argv)
+    def summary(top):
+        outline = top.dbbox()
+        return (f"{outline.width():.2f} x {outline.height():.2f} um, slice "
+                f"{ARRAY_BOTTOM - ODD_AMP_BOTTOM:.2f} um high")
 
-    # check the output path
-    output = os.path.abspath(args.output)
-    if not output.endswith(".gds") or os.path.isdir(output):
-        print(f"core: output must be a .gds file: {args.output}", file=sys.stderr)
-        return 2
-
-    # place and write
-    try:
-        layout, top = build()
-    except (FileNotFoundError, ValueError, KeyError) as error:
-        print(f"core: {error}", file=sys.stderr)
-        return 1
-    outline = top.dbbox()
-    os.makedirs(os.path.dirname(output), exist_ok=True)
-    layout.write(output)
-    print(f"core: {outline.width():.2f} x {outline.height():.2f} um, slice "
-          f"{ARRAY_BOTTOM - ODD_AMP_BOTTOM:.2f} um high", file=sys.stderr)
-    print(f"core: wrote {output}", file=sys.stderr)
-    return 0
+    return drawing.main(argv, "core", "Place the array and its 16 column slices.", DEFAULT_OUTPUT,
+                        build, summary, errors=(FileNotFoundError, ValueError, KeyError))
 
 
 if __name__ == "__main__":

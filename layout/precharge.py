@@ -1,11 +1,12 @@
 #!/usr/bin/env python3
 # Badlane bitline precharge layout
 
-import argparse
 import os
 import sys
 
 import klayout.db as db
+
+import drawing
 
 CELL = "precharge"
 HERE = os.path.dirname(os.path.abspath(__file__))
@@ -32,11 +33,6 @@ PCH_B_PIN = (0.89, 0.58)
 VDD_PIN = (0.89, 1.86)
 PINS = {"BL": BL_PIN, "BLB": BLB_PIN, "PCH_B": PCH_B_PIN, "VDD": VDD_PIN}
 
-LAYERS = {
-    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "metal1": (8, 0), "metal1_pin": (8, 2),
-    "metal1_text": (8, 25), "via1": (19, 0), "metal2": (10, 0), "metal2_pin": (10, 2),
-    "metal2_text": (10, 25), "psd": (14, 0), "nwell": (31, 0), "boundary": (189, 4),
-}
 
 # Device row (um)
 # The three PMOS share one diffusion from the VDD contact on the left edge to the one on the right
@@ -53,30 +49,19 @@ SUBSTRATE_TIE = (0.03, 0.33)
 WELL_OVERHANG = 0.46
 
 
-def layer(layout, name):
-    number, datatype = LAYERS[name]
-    return layout.layer(number, datatype)
-
-
-def box(cell, layout, name, x1, y1, x2, y2):
-    cell.shapes(layer(layout, name)).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-
-def square(cell, layout, name, x, y, size):
-    box(cell, layout, name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
 
 def draw(layout):
     cell = layout.create_cell(CELL)
 
     def add(kind, x1, y1, x2, y2):
-        box(cell, layout, kind, x1, y1, x2, y2)
+        drawing.box(cell, layout, kind, x1, y1, x2, y2)
 
     def contact(x, y):
-        square(cell, layout, "cont", x, y, 0.16)
+        drawing.square(cell, layout, "cont", x, y, 0.16)
 
     def via(x, y):
-        square(cell, layout, "via1", x, y, 0.19)
+        drawing.square(cell, layout, "via1", x, y, 0.19)
 
     # draw the PMOS row and its gates
     bottom, top = DEVICE_ROW
@@ -136,10 +121,6 @@ def draw(layout):
     return cell
 
 
-def label(cell, layout, name, kind, x, y):
-    box(cell, layout, f"{kind}_pin", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
-    cell.shapes(layer(layout, f"{kind}_text")).insert(db.DText(name, db.DTrans(x, y)))
-
 
 def build():
     layout = db.Layout()
@@ -149,28 +130,16 @@ def build():
     # label the ports in netlist order
     for name in PORTS:
         kind = "metal2" if name.startswith("BL") else "metal1"
-        label(cell, layout, name, kind, *PINS[name])
+        drawing.label(cell, layout, name, kind, *PINS[name])
     return layout, cell
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Draw the bitline precharge of one column.")
-    parser.add_argument("--output", default=DEFAULT_OUTPUT, help="GDS file to write")
-    args = parser.parse_args(argv)
+    def summary(cell):
+        return f"cell {WIDTH:.2f} x {HEIGHT:.2f} um, {len(PORTS)} ports"
 
-    # check the output path
-    output = os.path.abspath(args.output)
-    if not output.endswith(".gds") or os.path.isdir(output):
-        print(f"{CELL}: output must be a .gds file: {args.output}", file=sys.stderr)
-        return 2
-
-    # draw and write
-    layout, cell = build()
-    os.makedirs(os.path.dirname(output), exist_ok=True)
-    layout.write(output)
-    print(f"{CELL}: cell {WIDTH:.2f} x {HEIGHT:.2f} um, {len(PORTS)} ports", file=sys.stderr)
-    print(f"{CELL}: wrote {output}", file=sys.stderr)
-    return 0
+    return drawing.main(argv, CELL, "Draw the bitline precharge of one column.", DEFAULT_OUTPUT, build,
+                        summary)
 
 
 if __name__ == "__main__":

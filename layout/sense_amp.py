@@ -1,11 +1,12 @@
 #!/usr/bin/env python3
 # Badlane sense amplifier layout
 
-import argparse
 import os
 import sys
 
 import klayout.db as db
+
+import drawing
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 DEFAULT_OUTPUT = os.path.join(os.path.dirname(HERE), "build", "gds", "sense_amp.gds")
@@ -540,24 +541,12 @@ def build():
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Draw the StrongARM sense amplifier.")
-    parser.add_argument("--output", default=DEFAULT_OUTPUT, help="GDS file to write")
-    args = parser.parse_args(argv)
+    def summary(cell):
+        outline = cell.dbbox()
+        return f"cell {outline.width():.2f} x {outline.height():.2f} um"
 
-    # check the output path
-    output = os.path.abspath(args.output)
-    if not output.endswith(".gds") or os.path.isdir(output):
-        print(f"sense_amp: output must be a .gds file: {args.output}", file=sys.stderr)
-        return 2
-
-    # draw and write
-    layout, cell = build()
-    box_um = cell.dbbox()
-    os.makedirs(os.path.dirname(output), exist_ok=True)
-    layout.write(output)
-    print(f"sense_amp: cell {box_um.width():.2f} x {box_um.height():.2f} um", file=sys.stderr)
-    print(f"sense_amp: wrote {output}", file=sys.stderr)
-    return 0
+    return drawing.main(argv, "sense_amp", "Draw the StrongARM sense amplifier.", DEFAULT_OUTPUT,
+                        build, summary)
 
 
 if __name__ == "__main__":

@@ -1,11 +1,12 @@
 #!/usr/bin/env python3
 # Badlane column write driver layout
 
-import argparse
 import os
 import sys
 
 import klayout.db as db
+
+import drawing
 
 CELL = "write_driver"
 HERE = os.path.dirname(os.path.abspath(__file__))
@@ -34,11 +35,6 @@ WDE_PIN = (1.03, 0.63)
 VSS_PIN = (1.03, 3.36)
 PINS = {"BL": BL_PIN, "BLB": BLB_PIN, "D": D_PIN, "DB": DB_PIN, "WDE": WDE_PIN, "VSS": VSS_PIN}
 
-LAYERS = {
-    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "metal1": (8, 0), "metal1_pin": (8, 2),
-    "metal1_text": (8, 25), "via1": (19, 0), "metal2": (10, 0), "metal2_pin": (10, 2),
-    "metal2_text": (10, 25), "psd": (14, 0), "boundary": (189, 4),
-}
 
 # Device sizes from spice/write_driver.sp (um)
 ENABLE_WIDTH = 0.8
@@ -65,30 +61,19 @@ BLB_STEP = WIDTH - BL_STEP
 SUBSTRATE_TIE = (3.21, 3.51)
 
 
-def layer(layout, name):
-    number, datatype = LAYERS[name]
-    return layout.layer(number, datatype)
-
-
-def box(cell, layout, name, x1, y1, x2, y2):
-    cell.shapes(layer(layout, name)).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-
-def square(cell, layout, name, x, y, size):
-    box(cell, layout, name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
 
 def draw(layout):
     cell = layout.create_cell(CELL)
 
     def add(kind, x1, y1, x2, y2):
-        box(cell, layout, kind, x1, y1, x2, y2)
+        drawing.box(cell, layout, kind, x1, y1, x2, y2)
 
     def contact(x, y):
-        square(cell, layout, "cont", x, y, 0.16)
+        drawing.square(cell, layout, "cont", x, y, 0.16)
 
     def via(x, y):
-        square(cell, layout, "via1", x, y, 0.19)
+        drawing.square(cell, layout, "via1", x, y, 0.19)
 
     bl_top = BL_STACK + DATA_WIDTH
     blb_top = BLB_STACK + DATA_WIDTH
@@ -169,10 +154,6 @@ def draw(layout):
     return cell
 
 
-def label(cell, layout, name, kind, x, y):
-    box(cell, layout, f"{kind}_pin", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
-    cell.shapes(layer(layout, f"{kind}_text")).insert(db.DText(name, db.DTrans(x, y)))
-
 
 def build():
     layout = db.Layout()
@@ -182,28 +163,16 @@ def build():
     # label the ports in netlist order
     for name in PORTS:
         kind = "metal2" if name.startswith("BL") else "metal1"
-        label(cell, layout, name, kind, *PINS[name])
+        drawing.label(cell, layout, name, kind, *PINS[name])
     return layout, cell
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Draw the write driver of one column.")
-    parser.add_argument("--output", default=DEFAULT_OUTPUT, help="GDS file to write")
-    args = parser.parse_args(argv)
+    def summary(cell):
+        return f"cell {WIDTH:.2f} x {HEIGHT:.2f} um, {len(PORTS)} ports"
 
-    # check the output path
-    output = os.path.abspath(args.output)
-    if not output.endswith(".gds") or os.path.isdir(output):
-        print(f"{CELL}: output must be a .gds file: {args.output}", file=sys.stderr)
-        return 2
-
-    # draw and write
-    layout, cell = build()
-    os.makedirs(os.path.dirname(output), exist_ok=True)
-    layout.write(output)
-    print(f"{CELL}: cell {WIDTH:.2f} x {HEIGHT:.2f} um, {len(PORTS)} ports", file=sys.stderr)
-    print(f"{CELL}: wrote {output}", file=sys.stderr)
-    return 0
+    return drawing.main(argv, CELL, "Draw the write driver of one column.", DEFAULT_OUTPUT, build,
+                        summary)
 
 
 if __name__ == "__main__":

@@ -1,27 +1,16 @@
 """Array layout script tests"""
 
 import os
-import struct
 import subprocess
 import sys
 import tempfile
 import unittest
 
+import gds_records
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SCRIPT = os.path.join(ROOT, "layout", "array.py")
 NETLIST = os.path.join(ROOT, "spice", "array.sp")
-
-# GDS record types
-END_LIBRARY = 0x04
-STRUCTURE_NAME = 0x06
-END_STRUCTURE = 0x07
-REFERENCE = 0x0A
-TEXT = 0x0C
-LAYER = 0x0D
-XY = 0x10
-END_ELEMENT = 0x11
-REFERENCE_NAME = 0x12
-STRING = 0x19
 
 
 def say(text):
@@ -49,50 +38,8 @@ def port_order():
 
 
 def read_top(path, top="array"):
-    """Texts (name, layer, x, y) and references (cell name) of one structure, in file order."""
-    with open(path, "rb") as handle:
-        data = handle.read()
-    texts, references = [], []
-    structure = element = None
-    found = False
-    fields = {}
-    position = 0
-    while True:
-        if position + 4 > len(data):
-            raise ValueError(f"GDS ends without its library end record: {path}")
-        length, kind = struct.unpack(">HB", data[position:position + 3])
-        if length < 4 or position + length > len(data):
-            raise ValueError(f"broken GDS record at byte {position}: {path}")
-        body = data[position + 4:position + length]
-        position += length
-
-        # follow structures and elements
-        if kind == END_LIBRARY:
-            break
-        if kind == STRUCTURE_NAME:
-            structure = body.rstrip(b"\0").decode()
-            found = found or structure == top
-        elif kind == END_STRUCTURE:
-            structure = None
-        elif structure != top:
-            continue
-        elif kind in (TEXT, REFERENCE):
-            element, fields = kind, {}
-        elif kind == LAYER:
-            fields["layer"] = struct.unpack(">h", body)[0]
-        elif kind == XY:
-            fields["xy"] = struct.unpack(">ii", body[:8])
-        elif kind in (STRING, REFERENCE_NAME):
-            fields["name"] = body.rstrip(b"\0").decode()
-        elif kind == END_ELEMENT:
-            if element == TEXT:
-                x, y = fields["xy"]
-                texts.append((fields["name"], fields["layer"], x / 1000, y / 1000))
-            elif element == REFERENCE:
-                references.append(fields["name"])
-            element = None
-    if not found:
-        raise ValueError(f"no structure {top} in {path}")
+    """Texts (name, layer, x, y) and referenced cell names of one structure, in um."""
+    texts, _, references = gds_records.read_structure(path, top)
     return texts, references
 
 

@@ -22,6 +22,7 @@ import sys
 import klayout.db as db
 
 folder, name, gds = sys.argv[1:4]
+sys.path.insert(0, folder)
 
 
 def load(module_name):

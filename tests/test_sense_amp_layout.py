@@ -2,26 +2,16 @@
 
 import json
 import os
-import struct
 import subprocess
 import sys
 import tempfile
 import unittest
 
+import gds_records
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SCRIPT = os.path.join(ROOT, "layout", "sense_amp.py")
 NETLIST = os.path.join(ROOT, "spice", "sense_amp.sp")
-
-# GDS record types
-END_LIBRARY = 0x04
-STRUCTURE_NAME = 0x06
-END_STRUCTURE = 0x07
-BOUNDARY = 0x08
-TEXT = 0x0C
-LAYER = 0x0D
-XY = 0x10
-END_ELEMENT = 0x11
-STRING = 0x19
 
 METAL1, METAL2, VIA2, METAL3 = 8, 10, 29, 30
 METAL_SPACE = 0.21
@@ -62,52 +52,7 @@ def port_order():
 
 def read_top(path, top="sense_amp"):
     """Texts (name, layer, x, y) and boxes (layer, x1, y1, x2, y2) of one structure, in um."""
-    with open(path, "rb") as handle:
-        data = handle.read()
-    texts, boxes = [], []
-    structure = element = None
-    found = False
-    fields = {}
-    position = 0
-    while True:
-        if position + 4 > len(data):
-            raise ValueError(f"GDS ends without its library end record: {path}")
-        length, kind = struct.unpack(">HB", data[position:position + 3])
-        if length < 4 or position + length > len(data):
-            raise ValueError(f"broken GDS record at byte {position}: {path}")
-        body = data[position + 4:position + length]
-        position += length
-
-        # follow structures and elements
-        if kind == END_LIBRARY:
-            break
-        if kind == STRUCTURE_NAME:
-            structure = body.rstrip(b"\0").decode()
-            found = found or structure == top
-        elif kind == END_STRUCTURE:
-            structure = None
-        elif structure != top:
-            continue
-        elif kind in (TEXT, BOUNDARY):
-            element, fields = kind, {}
-        elif kind == LAYER:
-            fields["layer"] = struct.unpack(">h", body)[0]
-        elif kind == XY:
-            values = struct.unpack(f">{len(body) // 4}i", body)
-            fields["xy"] = [(values[k] / 1000, values[k + 1] / 1000) for k in range(0, len(values), 2)]
-        elif kind == STRING:
-            fields["name"] = body.rstrip(b"\0").decode()
-        elif kind == END_ELEMENT:
-            if element == TEXT:
-                x, y = fields["xy"][0]
-                texts.append((fields["name"], fields["layer"], x, y))
-            elif element == BOUNDARY:
-                xs = [x for x, _ in fields["xy"]]
-                ys = [y for _, y in fields["xy"]]
-                boxes.append((fields["layer"], min(xs), min(ys), max(xs), max(ys)))
-            element = None
-    if not found:
-        raise ValueError(f"no structure {top} in {path}")
+    texts, boxes, _ = gds_records.read_structure(path, top)
     return texts, boxes
 
 
@@ -229,46 +174,6 @@ class Windows(unittest.TestCase):
         found = [box for window in track_window(3.64, 0.20, 17.10, 0.60)
                  for box in intruders(boxes, {METAL2}, *window)]
         self.assertEqual(found, [boxes[0]])
-
-
-class OutputPath(unittest.TestCase):
-
-    def test_refuses_other_suffix(self):
-        say("asking for a .txt output")
-        with tempfile.TemporaryDirectory() as folder:
-            output = os.path.join(folder, "sense_amp.txt")
-            result = draw(output)
-            self.assertEqual(result.returncode, 2)
-            self.assertFalse(os.path.exists(output))
-            self.assertIn("must be a .gds file", result.stderr)
-
-    def test_refuses_folder(self):
-        say("asking for a folder named like a GDS file")
-        with tempfile.TemporaryDirectory() as folder:
-            output = os.path.join(folder, "taken.gds")
-            os.mkdir(output)
-            result = draw(output)
-            self.assertEqual(result.returncode, 2)
-            self.assertEqual(os.listdir(output), [])
-
-
-class Reader(unittest.TestCase):
-
-    def test_truncated_file_fails(self):
-        say("reading a GDS cut short inside a record header")
-        with tempfile.NamedTemporaryFile(suffix=".gds") as handle:
-            handle.write(b"\x00\x06\x02\x02\x02\x58\x00\x1c")
-            handle.flush()
-            with self.assertRaises(ValueError):
-                read_top(handle.name)
-
-    def test_missing_top_fails(self):
-        say("reading a GDS without the sense_amp structure")
-        with tempfile.NamedTemporaryFile(suffix=".gds") as handle:
-            handle.write(b"\x00\x04\x04\x00")
-            handle.flush()
-            with self.assertRaises(ValueError):
-                read_top(handle.name)
 
 
 if __name__ == "__main__":
