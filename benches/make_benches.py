@@ -37,9 +37,13 @@ LEAK_WINDOW_NS = 20.0
 # edge after the operating point fires SAE 12 ps later at tt, which widened the window by 12%.
 SPLIT_WARM_EDGE_NS = 0.5
 SPLIT_WARM_HIGH_NS = 1.0
-SPLIT_EDGE_NS = SPLIT_WARM_EDGE_NS + SPLIT_WARM_HIGH_NS + PERIOD_NS / 2
+# The idle cycle's low phase is 2.5 ns rather than the macro's 4 ns, and the run stops 1.8 ns after
+# the read's edge, after the slowest sample's SAE. The bench runs 155 times in CI, and the shorter
+# deck saves a quarter of its time. Its nominal split fell by 0.5 to 0.7% at the five corners.
+SPLIT_WARM_LOW_NS = 2.5
+SPLIT_EDGE_NS = SPLIT_WARM_EDGE_NS + SPLIT_WARM_HIGH_NS + SPLIT_WARM_LOW_NS
 POWER_TAIL_NS = 1.0
-SPLIT_AFTER_NS = 2.5
+SPLIT_AFTER_NS = 1.8
 
 # Options of the whole-macro decks
 MACRO_OPTIONS = [

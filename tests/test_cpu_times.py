@@ -33,6 +33,10 @@ class CpuTimes(unittest.TestCase):
             "badlane/spec/checkerboard/ss/run.log": "Total analysis time (seconds) = 240.0\n",
             "badlane/spec/model/tt/command.log": "model bench: row path\nmodel bench: cpu time 600.0 s\n",
             "badlane/spec/bist/tt/command.log": "failures = 0\n",
+            "badlane/faults/pair_slip/run/spec/sense_offset/tt_sample_1/run.log":
+                "Total analysis time (seconds) = 30.0\n",
+            "badlane/faults/pair_slip/run/spec/sense_offset/tt_sample_2/run.log":
+                "Total analysis time (seconds) = 90.0\n",
         })
         self.assertEqual(code, 0)
         self.assertEqual(rows[("badlane", "checkerboard")], ["2", "6.0", "240.0", "0"])
@@ -41,8 +45,11 @@ class CpuTimes(unittest.TestCase):
         # a command that printed no CPU time is counted as untimed, not as zero
         self.assertEqual(rows[("badlane", "bist")], ["1", "0.0", "0.0", "1"])
 
+        # a planted fault's reruns count apart, under the fault's name
+        self.assertEqual(rows[("badlane", "fault")], ["pair_slip", "2", "2.0", "90.0", "0"])
+
         # the last row adds up every configuration and bench
-        self.assertEqual(rows[("all", "all")], ["4", "16.0", "600.0", "1"])
+        self.assertEqual(rows[("all", "all")], ["6", "18.0", "600.0", "1"])
 
     def test_no_logs_fails(self):
         code, _ = table({"badlane/spec/notes.txt": "nothing\n"})
