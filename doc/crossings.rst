@@ -68,3 +68,33 @@ source stepping within a minute and gave the figures in the table. Those options
 at ss, where source stepping fails and the operating point then takes minutes, so the
 whole-macro decks keep dynamic gmin stepping, which serves the five corners of the
 specification. See the design failures, Operating point lost at ff and low supply.
+
+Wiring spread
+-------------
+
+The drawn wiring is extracted for capacitance once, and the same netlists serve every corner: the
+corners' res and cap keys select the kit's resistor and capacitor models and do not move Magic's
+wire capacitance. ``make wiring`` shows the margin against interconnect spread. It extracts every
+drawn block (the array, the precharge, the write driver and the sense amplifier), multiplies every
+wire capacitor of a copy by 1.2 (scripts/scale_wiring.py), and runs the write_read deck on those
+copies at ss and sf (sweeps/wiring.toml). The crossing's Metal3 on the odd columns, which the top
+level carries as 3.17 and 3.56 fF, stays at its drawn value in that run.
+
+The figures below come from ``make wiring`` on commit ff75e15, beside the same deck on the
+typical extraction (``signoff sim sweeps/crossings.toml write_read --corner ss,sf``), both with
+the column blocks extracted.
+
+======  ===========  ==========  ============  ======  =============  ===============
+Corner  Wire         Access      Split at SAE  Errors  Wordline to    Wordline off to
+        capacitance  (ns)        (mV)                  SAE (ps)       precharge (ps)
+======  ===========  ==========  ============  ======  =============  ===============
+ss      typical      1.978       237.3         0       297            355
+ss      times 1.2    2.035       206.3         0       296            346
+sf      typical      1.666       224.2         0       253            267
+sf      times 1.2    1.707       194.9         0       251            258
+======  ===========  ==========  ============  ======  =============  ===============
+
+With 20% more wire the access grows by 2.5 to 3% and the split at SAE falls by 13%, because the
+bitlines are mostly wire while the timer, whose loads are schematic, does not slow down with
+them. The split at sf stays at 195 mV, above the 120 mV that the timer is set for, and no bit
+fails.

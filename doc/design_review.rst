@@ -189,9 +189,13 @@ The table keeps each case, its fix and the test or run that covers it.
      - No circuit fault moved a figure of the model in CI. The sense-pair fault was caught by a
        schematic row, and the model's response to it was shown by a run by hand.
      - major
-     - A short model bench, without the whole-macro read, prints the model's margins in sigma,
-       and a planted slip in the bitcell is caught by a row on one of them at every corner.
-     - the fault under tests/faults/ aimed at the model's row (doc/model.rst).
+     - A short model bench, without the whole-macro read, prints the model's figures from the
+       block decks. The planted slip pullup_at_minimum_length (the cell's pull-ups at the minimum
+       length) raises the model's standby leakage from 3.73 to 4.14 nA a bit at ff, and a row of
+       the project's own on it, at most 4 nA a bit, catches it. No one-size slip that leaves the
+       cell working brings a margin near its 5.33 sigma tail (design failures).
+     - model_leakage row and the pullup_at_minimum_length fault; rows model_read_tail,
+       model_write_tail and model_sense_tail on the model bench.
    * - 19
      - Precharge was taken as on too late. waveforms.py took precharge as on when PCH_B fell
        through half supply, while the precharge PMOS conducts from about VDD - |Vtp|, so the

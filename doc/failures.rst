@@ -415,3 +415,24 @@ The budget took the blocks at 9.1 fF, where this bench gives 21.05 fF for the sa
 signoff/pending with its best figure. The load it stands for is simulated: every whole-macro bench
 takes the drawn blocks extracted and the crossing's 3.17 fF (BL) and 3.56 fF (BLB) on each odd
 column, and the split rows judge the result.
+
+CI over its CPU budget with the drawn column
+--------------------------------------------
+
+The first sign-off run with the column blocks extracted (``make signoff`` on commit a22a46f) took
+39.5 minutes on 8 cores, and the benches' CPU time added up to about 247 minutes against the 200
+that keep CI within its stop on a machine of 2 cores. The extracted amplifiers made every run that
+holds 16 of them slower: the bitline_split bench took 86 CPU-minutes over its 155 runs, 33 s a
+run. KLU gave it nothing (31.7 against 30.5 s at ss), and a larger time step neither (36.1 s with
+at most 20 ps, 30.6 s with 40 ps, and a split 0.6% off), because its time goes into the devices'
+evaluation at each Newton iteration. Three changes were made. The bench's idle cycle has a low
+phase of 2.5 ns instead of 4 ns and the run stops 1.8 ns after the read's edge instead of 2.5, so a
+run simulates 5.8 ns instead of 8.0 (24 to 28 s a run with five side by side); its nominal split
+fell by 0.5 to 0.7% (255.98, 215.58, 306.80, 215.73 and 261.51 mV against 257.48, 216.68, 308.51,
+217.29 and 263.40 at tt, ss, ff, sf and fs). The model's margins in sigma are judged on the model
+bench's own figures, so the margin bench runs at ff alone for its leakage row, which saves four of
+its five runs of about 3 minutes. The sense amplifier's configuration no longer samples its
+offset sigma, which the macro's sense_offset row samples on the same extracted amplifier at every
+corner. The power bench runs three writes and their reads instead of five, 401 s against 642 s at
+tt, with 0.37287 against 0.37384 mW (``signoff sim`` of a copy of each deck). CI's table now
+counts the planted faults' reruns as well.

@@ -123,26 +123,29 @@ pass gate  XM5, XM6   0.20/0.13  read current, and write strength against the pu
 Results
 -------
 
-The nominal figures come from ``signoff sim`` of read_snm and write_margin with ``--samples 0``,
-and the mismatch figures from the same benches with ``--samples 30`` at each corner. The lobe
-sigma of the 30-sample run is given for the lobe with q low and the lobe with q high. The
-estimate is the sensitivity sum above, taken at that corner.
+The figures come from the read_snm and write_margin rows of the sign-off run of commit a22a46f,
+the nominal ones from the nominal cell and the mismatch ones from 30 samples at each corner. The
+lobe sigma of the 30-sample run is given for the lobe with q low and the lobe with q high. The
+write margin is the smaller of a write of 0 through BL and a write of 1 through BLB on the same
+draw, and its sigma is that of the smaller of the two. The estimate is the model bench's
+sensitivity sum, taken at that corner.
 
 ======  ========  =========  ===============  ========  =========  =========  =========  ========
 Corner  Read SNM  Read SNM   Lobe sigma, 30   Estimate  Write      Write      Write      Estimate
         nominal   min of 30  samples (mV)     (mV)      nominal    min of 30  sigma, 30  (mV)
         (mV)      (mV)                                  (mV)       (mV)       (mV)
 ======  ========  =========  ===============  ========  =========  =========  =========  ========
-tt      231.1     193.6      16.7 / 13.2      14.6      440.2      392.7      20.7       22.1
-ss      252.7     218.2      16.5 / 12.6      14.6      316.2      267.1      21.8       21.8
-ff      177.2     137.7      17.1 / 14.0      15.0      577.7      537.5      18.3       17.2
-sf      222.6     186.5      16.8 / 12.9      14.6      351.3      303.1      21.0       21.5
-fs      173.6     138.4      16.5 / 12.8      14.4      440.1      392.6      20.3       20.9
+tt      231.1     193.6      16.7 / 13.2      14.5      439.6      392.1      19.3       19.1
+ss      252.7     218.2      16.5 / 12.6      14.5      316.0      266.8      20.3       19.9
+ff      177.2     137.7      17.1 / 14.0      14.8      576.7      531.7      17.7       18.9
+sf      222.6     186.5      16.8 / 12.9      14.6      351.0      302.7      19.4       19.3
+fs      173.6     138.4      16.5 / 12.8      14.3      439.6      392.1      19.0       19.0
 ======  ========  =========  ===============  ========  =========  =========  =========  ========
 
 The worst read corner is fs. Taking the larger 30-sample lobe sigma there (16.5 mV), the nominal
 minus 3.6 sigma is 114 mV, and the nominal is 10.5 sigma. At ff the same figures are 116 mV and
-10.4 sigma. The worst write corner is ss, where the nominal is 14.5 sigma. The 30-sample sigmas
+10.4 sigma. The worst write corner is ss, where the nominal is 15.5 times the sampled sigma of
+the smaller side. The 30-sample sigmas
 at sf and fs agree with the estimate within 15%, close to the spread of a sigma taken from 30
 samples (13%), and the two lobes lie on either side of it.
 
