@@ -191,7 +191,7 @@ The table keeps each case, its fix and the test or run that covers it.
      - major
      - A short model bench, without the whole-macro read, prints the model's figures from the
        block decks. The planted slip pullup_at_minimum_length (the cell's pull-ups at the minimum
-       length) raises the model's standby leakage from 3.73 to 4.14 nA a bit at ff, and a row of
+       length) raises the model's standby leakage from 3.73 to 4.12 nA a bit at ff, and a row of
        the project's own on it, at most 4 nA a bit, catches it. No one-size slip that leaves the
        cell working brings a margin near its 5.33 sigma tail (design failures).
      - model_leakage row and the pullup_at_minimum_length fault; rows model_read_tail,

@@ -406,22 +406,26 @@ The margins bench (``model_margins`` in signoff/badlane.toml) is the model bench
 whole-macro read, run as ``python3 benches/model.py --margins``. It runs the column, cell,
 amplifier and standby decks and the model in Icarus through the same functions as the model
 bench, and prints the same figures but the access and the transistor read. A corner takes 2.5 to
-2.7 CPU-minutes, most of it in the amplifier's 29 bisections, so a planted fault can rerun it at
-every corner. Its cells leave out the array, which only the whole-macro read needs, so a slip in
-the bitcell does not reach the array's extraction. Its rows hold the model's figures to the yield
-budget and to the specification:
+3 CPU-minutes, most of it in the amplifier's 29 bisections, so a planted fault can rerun it. Its
+cells leave out the array, which only the whole-macro read needs, so a slip in the bitcell does
+not reach the array's extraction. Four rows of the project's own hold the model's figures to the
+yield budget and to the specification. The three margins are judged on the model bench's own
+figures, so that the margins bench runs at ff alone, for its leakage row:
 
-================  ==================  ============  =======  ===========================================
-Row               Figure              Limit         Corners  Reason
-================  ==================  ============  =======  ===========================================
-model_read_tail   read_margin_sigma   at least      all      each of a cell's four tails gets 4.9e-8
-                                      5.33                   (yield budget, Yield split)
-model_write_tail  write_margin_sigma  at least      all      the same, for the write of either value
-                                      5.33
-model_sense_tail  sense_margin_sigma  at least 4.5  all      each column gets 3.1e-6
-model_leakage     leakage_na_per_bit  at most 4 nA  ff       the specification's standby limit, which
-                                                             applies at ff
-================  ==================  ============  =======  ===========================================
+================  =====================================  ============  =======  ===========================================
+Row               Figure                                 Limit         Corners  Reason
+================  =====================================  ============  =======  ===========================================
+model_read_tail   model.read_margin_sigma                at least      all      each of a cell's four tails gets 4.9e-8
+                                                         5.33                   (yield budget, Yield split)
+model_write_tail  model.write_margin_sigma               at least      all      the same, for the write of either value
+                                                         5.33
+model_sense_tail  model.sense_margin_sigma               at least 4.5  all      each column gets 3.1e-6
+model_leakage     model_margins.leakage_na_per_bit       at most 4 nA  ff       the specification's standby limit, which
+                                                                                applies at ff
+================  =====================================  ============  =======  ===========================================
+
+In the sign-off run of commit a22a46f, with the column blocks extracted, the model's leakage at
+ff was 3.73 nA a bit, and 4.12 with the planted fault pullup_at_minimum_length.
 
 The figures below come from ``signoff sim signoff/badlane.toml model_margins --corner
 tt,ss,ff,sf,fs -j 1`` (run folders build/model/mm_tt, mm_ff and mm_rest), schematic.
