@@ -35,6 +35,25 @@ def label(cell, layout, name, kind, x, y):
     cell.shapes(layer(layout, f"{kind}_text")).insert(db.DText(name, db.DTrans(x, y)))
 
 
+def column_lines(add, lines, width, height):
+    """Run each Metal2 line (x, half width) of a column block edge to edge, and its outline."""
+    for x, half in lines:
+        add("metal2", x - half, 0.0, x + half, height)
+    add("boundary", 0.0, 0.0, width, height)
+
+
+def build_labelled(draw, ports, pins):
+    """A block drawn into a new layout, its ports labelled in netlist order: the bitlines on
+    Metal2 and the rest on Metal1."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = draw(layout)
+    for name in ports:
+        kind = "metal2" if name.startswith("BL") else "metal1"
+        label(cell, layout, name, kind, *pins[name])
+    return layout, cell
+
+
 def main(argv, name, description, default_output, build, summary, errors=()):
     """Parse --output, build the layout and write it, saying what was drawn."""
     parser = argparse.ArgumentParser(description=description)

@@ -4,8 +4,6 @@
 import os
 import sys
 
-import klayout.db as db
-
 import drawing
 
 CELL = "precharge"
@@ -114,32 +112,18 @@ def draw(layout):
     via(BLB_X, CONTACT_Y)
 
     # run the Metal2 lines through the cell
-    for x, half in ((VSS_X, 0.12), (BL_X, 0.10), (BLB_X, 0.10), (VDD_X, 0.12)):
-        add("metal2", x - half, 0.0, x + half, HEIGHT)
-
-    add("boundary", 0.0, 0.0, WIDTH, HEIGHT)
+    drawing.column_lines(add, ((VSS_X, 0.12), (BL_X, 0.10), (BLB_X, 0.10), (VDD_X, 0.12)), WIDTH,
+                         HEIGHT)
     return cell
 
 
-
 def build():
-    layout = db.Layout()
-    layout.dbu = 0.001
-    cell = draw(layout)
-
-    # label the ports in netlist order
-    for name in PORTS:
-        kind = "metal2" if name.startswith("BL") else "metal1"
-        drawing.label(cell, layout, name, kind, *PINS[name])
-    return layout, cell
+    return drawing.build_labelled(draw, PORTS, PINS)
 
 
 def main(argv=None):
-    def summary(cell):
-        return f"cell {WIDTH:.2f} x {HEIGHT:.2f} um, {len(PORTS)} ports"
-
-    return drawing.main(argv, CELL, "Draw the bitline precharge of one column.", DEFAULT_OUTPUT, build,
-                        summary)
+    return drawing.main(argv, CELL, "Draw the bitline precharge of one column.", DEFAULT_OUTPUT,
+                        build, lambda cell: f"cell {WIDTH:.2f} x {HEIGHT:.2f} um, {len(PORTS)} ports")
 
 
 if __name__ == "__main__":

@@ -1,32 +1,20 @@
 """Array layout script tests"""
 
 import os
-import subprocess
-import sys
 import tempfile
 import unittest
 
 import gds_records
+import layout_scripts
+from layout_scripts import say
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SCRIPT = os.path.join(ROOT, "layout", "array.py")
 NETLIST = os.path.join(ROOT, "spice", "array.sp")
 
 
-def say(text):
-    print(f"  {text}", file=sys.stderr, flush=True)
-
-
-def layout_python():
-    python = os.environ.get("PYTHON_EXE", "")
-    if not python or not os.path.isfile(python):
-        raise RuntimeError("PYTHON_EXE must name the Python that has the klayout module")
-    return python
-
-
 def draw(output):
-    return subprocess.run([layout_python(), SCRIPT, "--output", output],
-                          capture_output=True, text=True, timeout=120)
+    return layout_scripts.draw(SCRIPT, output)
 
 
 def port_order():

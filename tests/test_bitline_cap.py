@@ -1,12 +1,10 @@
 """Bitline capacitance bench tests"""
 
 import os
-import re
-import shutil
-import subprocess
 import sys
-import tempfile
 import unittest
+
+import stand_in_deck
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DECK = os.path.join(ROOT, "benches", "bitline_cap.sp")
@@ -24,24 +22,7 @@ def say(text):
 
 def run_deck(array_file, parameters):
     """Run the bench on a stand-in array and return (return code, figures, output)."""
-    if shutil.which("ngspice") is None:
-        raise RuntimeError("ngspice is not on the path")
-    with open(DECK) as handle:
-        title, body = handle.read().split("\n", 1)
-    lines = [title, ".param vdd=1.2"]
-    lines += [f".param {name}={value}" for name, value in parameters.items()]
-    if array_file:
-        lines.append(f'.include "{array_file}"')
-    with tempfile.TemporaryDirectory() as folder:
-        path = os.path.join(folder, "bench.sp")
-        with open(path, "w") as handle:
-            handle.write("\n".join(lines) + "\n" + body)
-        result = subprocess.run(["ngspice", "-b", path], capture_output=True, text=True,
-                                cwd=folder, timeout=60)
-    output = result.stdout + result.stderr
-    figures = {name: float(value) for name, value in
-               re.findall(r"^(\w+) = ([-+0-9.eE]+)\s*$", output, re.MULTILINE)}
-    return result.returncode, figures, output
+    return stand_in_deck.run_deck(DECK, array_file, parameters)
 
 
 class KnownAnswers(unittest.TestCase):

@@ -3,9 +3,11 @@
 import json
 import os
 import subprocess
-import sys
 import tempfile
 import unittest
+
+import layout_scripts
+from layout_scripts import layout_python, say
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 LAYOUT = os.path.join(ROOT, "layout")
@@ -59,21 +61,8 @@ print(json.dumps({
 """
 
 
-def say(text):
-    print(f"  {text}", file=sys.stderr, flush=True)
-
-
-def layout_python():
-    python = os.environ.get("PYTHON_EXE", "")
-    if not python or not os.path.isfile(python):
-        raise RuntimeError("PYTHON_EXE must name the Python that has the klayout module")
-    return python
-
-
 def draw(name, output):
-    script = os.path.join(LAYOUT, f"{name}.py")
-    return subprocess.run([layout_python(), script, "--output", output],
-                          capture_output=True, text=True, timeout=120)
+    return layout_scripts.draw(os.path.join(LAYOUT, f"{name}.py"), output)
 
 
 def probe(name, gds):

@@ -3,11 +3,12 @@
 import json
 import os
 import subprocess
-import sys
 import tempfile
 import unittest
 
 import gds_records
+import layout_scripts
+from layout_scripts import layout_python, say
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SCRIPT = os.path.join(ROOT, "layout", "sense_amp.py")
@@ -18,20 +19,8 @@ METAL_SPACE = 0.21
 EPSILON = 1e-6
 
 
-def say(text):
-    print(f"  {text}", file=sys.stderr, flush=True)
-
-
-def layout_python():
-    python = os.environ.get("PYTHON_EXE", "")
-    if not python or not os.path.isfile(python):
-        raise RuntimeError("PYTHON_EXE must name the Python that has the klayout module")
-    return python
-
-
 def draw(output):
-    return subprocess.run([layout_python(), SCRIPT, "--output", output],
-                          capture_output=True, text=True, timeout=120)
+    return layout_scripts.draw(SCRIPT, output)
 
 
 def constants():

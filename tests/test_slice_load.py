@@ -1,12 +1,10 @@
 """Column slice load bench tests"""
 
 import os
-import re
-import shutil
-import subprocess
 import sys
-import tempfile
 import unittest
+
+import stand_in_deck
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DECK = os.path.join(ROOT, "benches", "slice_load.sp")
@@ -25,25 +23,9 @@ def say(text):
 
 
 def run_deck(netlist, values):
-    """Run the bench on stand-in cells and return (return code, figures, output)."""
-    if shutil.which("ngspice") is None:
-        raise RuntimeError("ngspice is not on the path")
-    with open(DECK) as handle:
-        title, body = handle.read().split("\n", 1)
-    lines = [title, ".param vdd=1.2"]
-    lines += [f".param {name}={value}f" for name, value in values.items()]
-    if netlist:
-        lines.append(f'.include "{netlist}"')
-    with tempfile.TemporaryDirectory() as folder:
-        path = os.path.join(folder, "bench.sp")
-        with open(path, "w") as handle:
-            handle.write("\n".join(lines) + "\n" + body)
-        result = subprocess.run(["ngspice", "-b", path], capture_output=True, text=True,
-                                cwd=folder, timeout=60)
-    output = result.stdout + result.stderr
-    figures = {name: float(value) for name, value in
-               re.findall(r"^(\w+) = ([-+0-9.eE]+)\s*$", output, re.MULTILINE)}
-    return result.returncode, figures, output
+    """Run the bench on stand-in cells, values in fF, and return (return code, figures, output)."""
+    parameters = {name: f"{value}f" for name, value in values.items()}
+    return stand_in_deck.run_deck(DECK, netlist, parameters)
 
 
 class KnownAnswers(unittest.TestCase):
