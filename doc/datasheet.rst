@@ -27,10 +27,12 @@ runs ``signoff run`` on every configuration in signoff/ and is called the sign-o
 Two later changes moved figures of this datasheet, both to keep CI within its CPU budget
 (doc/failures.rst, CI over its CPU budget with the drawn column). The bitline_split bench's idle
 cycle was shortened, which lowered its nominal split by 0.5 to 0.7% at the five corners, and the
-power bench runs six cycles instead of ten, which gives 0.373 mW at tt. The drawn wiring is typical
-at every corner: the corners' res and cap keys select the kit's resistor and capacitor models and
-do not move the extracted wire capacitance, and doc/crossings.rst gives a run with all of it 20%
-higher.
+power bench runs six cycles instead of ten, which gives 0.373 mW at tt. In the CI run of commit
+f1ad73a, which has both changes, the split bench's least of 30 samples was 179.6 mV at ss (180.7
+below), the power 0.373 mW and the model's access error at most 4.00% (4.05% below). The drawn
+wiring is typical at every corner: the corners' res and cap keys select the kit's resistor and
+capacitor models and do not move the extracted wire capacitance, and doc/crossings.rst gives a run
+with all of it 20% higher.
 
 Summary
 -------

@@ -78,7 +78,8 @@ corner.
 The corners are tt (1.2 V, 27 C), ss (1.08 V, 0 C), ff (1.32 V, 85 C), sf and fs (1.08 V, 85 C).
 The configurations of the drawn blocks judge their own rows at tt, ss and ff only. The
 bitline_split and power benches were shortened after this run, which lowered the split bench's
-nominal by 0.5 to 0.7% and the power to 0.373 mW. With the column blocks on the schematic (commit
+nominal by 0.5 to 0.7%, its least of 30 to 179.6 mV at ss, the power to 0.373 mW and the model's
+error to 4.00% at most (CI run of commit f1ad73a). With the column blocks on the schematic (commit
 be8ce1e) the access was 6% shorter, 2.25 ns at ss. The yield budget (doc/yield_budget.rst) compares
 the bitline split with the sense offset at each corner, doc/model.rst the model with the
 transistors, and doc/crossings.rst, doc/ripple_sweep.rst and doc/extended_run.rst hold the runs
