@@ -24,7 +24,7 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 .PHONY: layout rules
 # Each drawn block has its own script, and the core script places the array and its column
 # slices from their GDS files, so it comes last.
-DRAWN_BLOCKS := array precharge write_driver sense_amp core
+DRAWN_BLOCKS := array precharge write_driver sense_amp wordline_driver row_decoder core
 DRAWN_GDS := $(foreach block,$(DRAWN_BLOCKS),build/gds/$(block).gds)
 layout:
 	@for block in $(DRAWN_BLOCKS); do \
@@ -94,7 +94,7 @@ ripple-sweep: netlists layout
 
 # A write and its read at ss and sf with every extracted wire capacitance times 1.2, because the
 # corners' cap keys do not move Magic's wire capacitance (about 10 minutes on 2 cores)
-DRAWN_CELLS := array precharge write_driver sense_amp
+DRAWN_CELLS := array precharge write_driver sense_amp row_decoder wordline_driver
 wiring: netlists layout
 	@echo "wiring spread: write_read at ss and sf, wire capacitance times 1.2, table in build/wiring/run/spec/table.md"
 	@for cell in $(DRAWN_CELLS); do $(SIGNOFF) extract signoff/$$cell.toml $$cell || exit 1; done

@@ -37,13 +37,15 @@ LEAK_WINDOW_NS = 20.0
 # edge after the operating point fires SAE 12 ps later at tt, which widened the window by 12%.
 SPLIT_WARM_EDGE_NS = 0.5
 SPLIT_WARM_HIGH_NS = 1.0
-# The idle cycle's low phase is 2.5 ns rather than the macro's 4 ns, and the run stops 1.8 ns after
-# the read's edge, after the slowest sample's SAE. The bench runs 155 times in CI, and the shorter
-# deck saves a quarter of its time. Its nominal split fell by 0.5 to 0.7% at the five corners.
+# The idle cycle's low phase is 2.5 ns rather than the macro's 4 ns, and the run stops 1.4 ns after
+# the read's edge, 0.23 ns after the slowest sample's SAE at ss. The bench runs 155 times in CI,
+# and the shorter deck saves a third of its time. Its nominal split fell by 0.5 to 0.7% at the five
+# corners with the shorter low phase, and the earlier stop moves no figure, because nothing after
+# SAE is measured.
 SPLIT_WARM_LOW_NS = 2.5
 SPLIT_EDGE_NS = SPLIT_WARM_EDGE_NS + SPLIT_WARM_HIGH_NS + SPLIT_WARM_LOW_NS
 POWER_TAIL_NS = 1.0
-SPLIT_AFTER_NS = 1.8
+SPLIT_AFTER_NS = 1.4
 
 # Options of the whole-macro decks
 MACRO_OPTIONS = [
@@ -259,9 +261,10 @@ def storage_vectors(rows=(0, WORDS - 1)):
 
 
 def read_vectors():
-    """What the measurements of rows 0 and 15 need from a whole-macro run."""
-    return (["v(CLK)", "v(xmacro.sae)", "v(xmacro.pch_b)", "v(xmacro.wde)", "v(xmacro.wl0)",
-             "v(xmacro.wl15)"]
+    """What the measurements of rows 0 and 15 need from a whole-macro run. Every wordline is
+    saved, so that a row pulsed by an address still moving through the decoder shows."""
+    return (["v(CLK)", "v(xmacro.sae)", "v(xmacro.pch_b)", "v(xmacro.wde)"]
+            + [f"v(xmacro.wl{row})" for row in range(WORDS)]
             + [f"v(Q{bit})" for bit in range(BITS)]
             + [f"v(xmacro.bl{bit})" for bit in range(BITS)]
             + [f"v(xmacro.blb{bit})" for bit in range(BITS)]
@@ -456,10 +459,66 @@ def leakage(vdd_value=1.2):
     lines += ["", "* macro with its supplies apart", make_badlane.netlist("badlane_split", split=True),
               f"Xmacro {macro_pins} VDD_ARRAY VDD_COLUMN VDD_ROW 0 badlane_split", ""]
     lines += initial_state(vdd_value)
-    lines += ["", ".save " + " ".join(vectors), ""]
-    lines += control_block(stop, vectors, "pattern")
+    checked = standby_levels()
+    saved = vectors + ["v(VDD_COLUMN)"] + [name for name in checked if name not in vectors]
+    lines += ["", ".save " + " ".join(saved), ""]
+
+    # check the standby state before the waveforms are written
+    control = control_block(stop, vectors, "pattern")
+    written = control.index("linearize") + 1
+    lines += control[:written] + standby_check(checked) + control[written:]
     lines += [".end", ""]
     return "\n".join(lines)
+
+
+def standby_levels(words=START_WORDS, q_word=START_Q):
+    """Every node that the standby figure assumes, with its level: 1 or 0 for a storage node at the
+    supply or VSS, "reset" for an amplifier's node that SAE low holds at the supply, and "tail" for
+    its tail, which floats just under the supply."""
+    levels = {}
+    for row in range(WORDS):
+        for bit in range(BITS):
+            one = (words[row] >> bit) & 1
+            for node, level in (("q", one), ("qb", 1 - one)):
+                levels[f"v({make_array.storage_node('xmacro.xarray', f'xr{row}c{bit}', node, ARRAY_FLAT)})"] = level
+    for bit in range(BITS):
+        amplifier = f"xmacro.xsense{bit}"
+        for node in ("drain_bl", "drain_blb", "out_bl", "out_blb"):
+            levels[f"v({amplifier}.{node})"] = "reset"
+        levels[f"v({amplifier}.tail)"] = "tail"
+        one = (q_word >> bit) & 1
+        levels[f"v({amplifier}.latch_q)"] = one
+        levels[f"v({amplifier}.latch_qb)"] = 1 - one
+    return levels
+
+
+def standby_check(levels):
+    """Control lines that stop the run when a node is off its standby level at the start or the end
+    of the averaging window: a storage node past 10% of the supply from its rail, an amplifier's
+    reset node under 99% of the supply, or its tail more than 0.1 V under it."""
+    start = round(LEAK_START_NS / float(STEP.rstrip("p")) * 1e3)
+    lines = ["let column = v(vdd_column)[0]", "let array = v(vdd_array)[0]", "let wrong = 0"]
+    for index in (str(start), "length(time) - 1"):
+        lines.append(f"let at = {index}")
+        tests = []
+        for name, level in levels.items():
+            supply = "array" if "xarray" in name else "column"
+            if level == "tail":
+                test = f"({name}[at] lt column - 0.1)"
+            elif level == "reset":
+                test = f"({name}[at] lt 0.99 * column)"
+            elif level:
+                test = f"({name}[at] lt 0.9 * {supply})"
+            else:
+                test = f"({name}[at] gt 0.1 * {supply})"
+            tests.append(test)
+        for first in range(0, len(tests), 4):
+            lines.append("let wrong = wrong + " + " + ".join(tests[first:first + 4]))
+    lines += ["if wrong > 0",
+              "  echo \"$&wrong storage or reset nodes off their standby level, no figure\"",
+              "  quit 1",
+              "end"]
+    return lines
 
 
 def split_storage():
@@ -525,11 +584,13 @@ def bitline_split(vdd_value=1.2):
         "Xtimer CLK rd sae VDD 0 sense_timer",
         "Xdecoder a0_l a1_l a2_l a3_l wlen " + " ".join(f"row_b{r}" for r in range(WORDS)) + " VDD 0 row_decoder",
     ]
+    # Only row 0's driver is placed. The other rows' drivers would hold their wordlines at VSS and
+    # load only the decoder's idle outputs, and they took a fifth of the run's time.
+    lines.append("Xwldrv0 row_b0 wl0 VDD 0 wordline_driver")
+    lines += ["", "* column 0 whole, with the ring's two cells, unread rows at VSS"]
     for row in range(WORDS):
-        lines.append(f"Xwldrv{row} row_b{row} wl{row} VDD 0 wordline_driver")
-    lines += ["", "* column 0 whole, with the ring's two cells"]
-    for row in range(WORDS):
-        lines.append(f"Xr{row}c0 bl0 blb0 wl{row} VDD VDD 0 bitcell")
+        wordline = "wl0" if row == 0 else "0"
+        lines.append(f"Xr{row}c0 bl0 blb0 {wordline} VDD VDD 0 bitcell")
     lines += ["Xring_top bl0 blb0 0 0 VDD 0 bitcell", "Xring_bottom bl0 blb0 0 0 VDD 0 bitcell",
               "", "* the rest of row 0, and its ring cells on grounded bitlines"]
     for bit in range(1, BITS):
@@ -549,9 +610,8 @@ def bitline_split(vdd_value=1.2):
         odd = bit == 0 or bit % 2 == 1
         lines.append(f"Xcw_bl{bit} bl{bit} 0 cparasitic c={make_badlane.bitline_ff('bl', odd)}")
         lines.append(f"Xcw_blb{bit} blb{bit} 0 cparasitic c={make_badlane.bitline_ff('blb', odd)}")
-        lines.append(f"Xcw_pair{bit} bl{bit} blb{bit} cparasitic c={make_badlane.bitline_pair_ff()}")
-    for row in range(WORDS):
-        lines.append(f"Xcw_wl{row} wl{row} 0 cparasitic c={make_badlane.wordline_ff()}")
+        lines.append(f"Xcw_pair{bit} bl{bit} blb{bit} cparasitic c={make_badlane.bitline_pair_ff(odd)}")
+    lines.append(f"Xcw_wl0 wl0 0 cparasitic c={make_badlane.wordline_ff()}")
     for net in ("pch_b", "wde", "sae"):
         lines.append(f"Xcw_{net} {net} 0 cparasitic c={make_badlane.column_bus_ff(net)}")
     lines.append(f"Xcw_latch_enable latch_enable 0 cparasitic c={make_badlane.latch_bus_ff()}")

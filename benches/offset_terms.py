@@ -14,6 +14,7 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "sense_offset.sp"
 SENSE_AMP = ROOT / "spice" / "sense_amp.sp"
+COLUMN_BLOCKS = (ROOT / "spice" / "precharge.sp", ROOT / "spice" / "write_driver.sp")
 
 # process, cap section, temperature and supply, as in the specification's corners
 CORNERS = {
@@ -36,12 +37,9 @@ ERROR_LINE = re.compile(
 # The kit's MIM capacitance sigma is 1% over the root of the area in um2 (capacitors_mod_mismatch.lib).
 CAPACITOR_MISMATCH = 0.01
 
-# Bisect 8 more times than the row's deck, so that terms of 0.01 mV still resolve.
-BISECTION_RUNS = 19
-
-# An input within 1 uV of the offset leaves the latch unresolved at 4 ns at ss, so each run
-# goes on to 5.2 ns, still before precharge returns at 5.3 ns.
-TRANSIENT = "tran 10p 5.2n"
+# Bisect to 0.2 uV, a hundredth of the row's deck, so that terms of 0.01 mV still resolve. A step
+# that leaves the amplifier unresolved closes the bisection on itself, as in the deck.
+RESOLUTION = "let resolution = 2e-7"
 
 # Offsets through the wrappers must agree with the kit's own devices within this, in mV.
 WRAPPER_TOLERANCE_MV = 0.02
@@ -171,12 +169,9 @@ def build_deck(corner, amp_text, models, bench_text):
     process, capacitor, temperature, supply = CORNERS[corner]
     bench = bench_text.splitlines(True)
     body = "".join(bench[1:])
-    if body.count("dowhile runs < 11") != 1:
-        raise ValueError("bench bisection loop not found")
-    if body.count("tran 10p 4n") != 1:
-        raise ValueError("bench transient not found")
-    body = body.replace("dowhile runs < 11", f"dowhile runs < {BISECTION_RUNS}")
-    body = body.replace("tran 10p 4n", TRANSIENT)
+    if body.count("let resolution = 2e-5") != 1:
+        raise ValueError("bench bisection resolution not found")
+    body = body.replace("let resolution = 2e-5", RESOLUTION)
     stdcells = models.parents[2] / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
     header = "\n".join([
         f".lib {models}/cornerMOSlv.lib mos_{process}",
@@ -186,7 +181,8 @@ def build_deck(corner, amp_text, models, bench_text):
         f'.include "{stdcells}"',
     ])
     wrappers = "".join(SHIFTED_MOS.format(kind=kind, models=models) for kind in MOS_KINDS)
-    return bench[0] + header + "\n" + wrappers + SHIFTED_CAPACITOR + amp_text + "\n" + body
+    blocks = "".join(path.read_text() for path in COLUMN_BLOCKS)
+    return bench[0] + header + "\n" + wrappers + SHIFTED_CAPACITOR + blocks + amp_text + "\n" + body
 
 
 def start_up(models):

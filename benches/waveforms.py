@@ -3,6 +3,7 @@
 
 import os
 import pathlib
+import re
 import sys
 
 import numpy
@@ -109,6 +110,16 @@ def check_storage(waves, vdd, when, expected):
     return len(expected)
 
 
+def saved_wordlines(waves):
+    """Every wordline vector of the run, by row."""
+    found = {}
+    for name in waves:
+        match = re.fullmatch(r"v\(xmacro\.wl(\d+)\)", name)
+        if match:
+            found[int(match.group(1))] = waves[name]
+    return found
+
+
 def checkerboard(waves, vdd, pattern, storage=None):
     time = waves["time"]
     period = plan.PERIOD_NS * 1e-9
@@ -118,6 +129,7 @@ def checkerboard(waves, vdd, pattern, storage=None):
     sae = vector(waves, "v(xmacro.sae)")
     precharge = vector(waves, "v(xmacro.pch_b)")
     write_enable = vector(waves, "v(xmacro.wde)")
+    wordlines = saved_wordlines(waves)
 
     access = []
     splits = []
@@ -125,6 +137,8 @@ def checkerboard(waves, vdd, pattern, storage=None):
     delays = []
     windows = []
     enables = []
+    leads = []
+    peaks = []
     errors = 0
     for cycle, ((operation, row, word), edge) in enumerate(zip(pattern, edges)):
         end = edge + period - SAMPLE_BEFORE_EDGE_NS * 1e-9
@@ -169,6 +183,23 @@ def checkerboard(waves, vdd, pattern, storage=None):
             raise MeasurementError(f"wordline {row} or precharge did not turn in cycle {cycle}")
         gaps.append(on - low)
 
+        # time the first wordline of any row against precharge turning off
+        # The window opens before the edge, so that a row pulsed by an address still moving
+        # through the decoder counts as well, and it closes where the next one opens.
+        opened = edge - SAMPLE_BEFORE_EDGE_NS * 1e-9
+        off = first_crossing(time, precharge, 0.9 * vdd, True, opened, end)
+        if off is None:
+            raise MeasurementError(f"precharge never turned off in cycle {cycle}")
+        first = min(found for found in (first_crossing(time, line, 0.1 * vdd, True, opened, end)
+                                        for line in wordlines.values()) if found is not None)
+        leads.append(first - off)
+
+        # find the highest level of every unselected wordline
+        window = (time >= opened) & (time < end)
+        for other, line in wordlines.items():
+            if other != row:
+                peaks.append(numpy.max(line[window]) / vdd)
+
         if operation != "read":
             off = first_crossing(time, precharge, 0.9 * vdd, True, edge, end)
             enable = first_crossing(time, write_enable, 0.1 * vdd, True, edge, end)
@@ -181,7 +212,7 @@ def checkerboard(waves, vdd, pattern, storage=None):
         raise MeasurementError("no read produced an output edge")
     if not enables:
         raise MeasurementError("the pattern has no write cycle to time write enable in")
-    return {
+    results = {
         "access_ns": max(access) * 1e9,
         "bit_errors": errors,
         "split_mv": min(splits) * 1e3,
@@ -189,7 +220,13 @@ def checkerboard(waves, vdd, pattern, storage=None):
         "wl_delay_ps": max(delays) * 1e12,
         "sae_after_wl_ps": min(windows) * 1e12,
         "precharge_off_to_wde_ps": min(enables) * 1e12,
+        "precharge_off_to_wl_ps": min(leads) * 1e12,
     }
+    # A run that saved only the selected rows has no unselected wordline to judge, so it gets
+    # no such figure rather than a zero.
+    if peaks:
+        results["unselected_wl_peak_pct"] = max(peaks) * 100
+    return results
 
 
 def extended(waves, vdd, index):

@@ -1,5 +1,5 @@
 Bitline pull-down by the write driver on the extracted array
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 
 * supplies
 Vdd VDD 0 {vdd}

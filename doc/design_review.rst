@@ -8,7 +8,8 @@ specification was eased. A second reading of the plan added cases 8 to 10, and a
 sign-off run of the whole macro on the schematic added cases 11 to 14. A reading of the sign-off
 run with the model and the controller (commit 10fed8d) added cases 15 to 22, and a review of the
 plan to draw the periphery, add a replica sense enable and a second bank added cases 23 to 27.
-Cases 23 to 26 belong to later steps and stand as planned, with no covering run yet.
+Cases 24 to 26 belong to the replica step and stand as planned, with no covering run yet. A
+review of the drawn column slice added cases 28 to 33, and the row slice's own runs case 34.
 The table keeps each case, its fix and the test or run that covers it.
 
 .. list-table::
@@ -232,7 +233,8 @@ The table keeps each case, its fix and the test or run that covers it.
      - critical
      - The row slice follows the array's row positions, tie row included, and keeps Metal1
        clear of the straps or ties into them.
-     - planned: LVS of the row slice placed against the array.
+     - LVS of the core with the row slice placed against the array (signoff/core.toml); the
+       planted layout fault row_slice_uniform_pitch, caught by that LVS.
    * - 24
      - The replica's sense enable would be later than the chain at every corner, because the
        chain's drivers take about 250 ps at sf from the detector to SAE on 16 amplifiers.
@@ -264,3 +266,72 @@ The table keeps each case, its fix and the test or run that covers it.
        column circuits and slice wire is 20 fF a bitline, judged in the core.
      - DRC of the drawn sense amplifier and of the core; the core's slice load row; the split
        rows with the slice extracted.
+   * - 28
+     - The slice load row read 21.05 fF on the schematic and 24.8 fF extracted from a false
+       operating point, with every amplifier's drains and tail and every cell at 0.49 V under
+       SAE low. The true figure on the schematic is 9.1 fF.
+     - serious
+     - Benches that start from an operating point pin every storage node and latch and print no
+       figure unless the state they assume is there. The slice load and the crossing's
+       capacitances were taken again from the corrected run.
+     - slice_load row on the core at tt, ss and ff; the unit test in which the state check
+       refuses a latch at mid-supply.
+   * - 29
+     - The odd column's lines crossed the right half of the even amplifier only, so drain_blb
+       and out_blb saw more of them than drain_bl and out_bl, and the even amplifier's offset
+       moved towards the 1.5 mV budget, judged nowhere.
+     - major
+     - The lines cross on Metal4 over a Metal3 VSS shield mirrored under both halves. A row on
+       the core's extraction judges an even amplifier's offset with the odd column reading
+       either value. The lines' mutual capacitance goes into the top level between them.
+     - crossing_offset row on the core at tt, ss and ff.
+   * - 30
+     - The offset bench loaded each line with 37 fF instead of the drawn line, which
+       underweighted the amplifier's kickback.
+     - major
+     - The bench carries the extracted array's line capacitance and the extracted precharge and
+       write driver. On that load the kickback showed a systematic offset of -12 to -18 mV
+       from the drawn lines' imbalance (BL 3 fF heavier than BLB), and the write driver now
+       carries a comb of wire that balances BLB (Sense offset from unequal bitlines, in the
+       design failures).
+     - sense_offset_sigma and the model's sense margin; systematic_offset of the amplifier and
+       the crossing's offset row on the core.
+   * - 31
+     - A bisection step within microvolts of the trip point left the amplifier unresolved at
+       the end of the window, and the sample lost its figure.
+     - major
+     - An unresolved step is taken as the trip point within that step, and the window runs to
+       5.2 ns. The regeneration time constant at each corner is in the datasheet.
+     - a draw of 300 samples at ss with a seed that CI does not use, every sample with a figure
+       (doc/failures.rst, Offset bench lost samples near the trip point).
+   * - 32
+     - The systematic offset was bisected in 0.31 mV steps, the precharge and write driver were
+       commented for a 37 fF line, and the equaliser's bench sampled 4 ns after the fall of
+       PCH_B on the array's load alone.
+     - minor
+     - Bisection to 0.02 mV. The equaliser's bench samples at the macro's low phase at ss
+       (3.24 ns) with the extracted write driver and amplifier on each line, and the comments
+       give the drawn line. The macro's density per layer belongs to its assembly.
+     - systematic_offset and equalisation rows; the density table stands for the assembled
+       macro.
+   * - 33
+     - The matched pairs of the amplifier were described as drawn in one orientation. They are
+       mirror images about the cell's centre line with a shared source, so the two devices of a
+       pair carry current in opposite directions.
+     - minor
+     - The README and the datasheet say what is drawn. Mirroring cancels gradients and the
+       random terms as the kit models them; it does not cover effects that depend on the
+       direction of the current (source and drain asymmetry), nor the single substrate tie in
+       one top corner of the cell.
+     - none: no model of the kit holds those effects.
+   * - 34
+     - On the drawn row slice, a predecoded line coupled to its neighbour was dragged back
+       while the address settled, and at ss the previous row's wordline rose fully during a
+       write to another row. The checkerboard could not see it, because the pattern rewrites
+       that row next.
+     - serious
+     - Line tracks cut to their own span and the decoder resized. The checkerboard saves every
+       wordline and judges the highest unselected one and precharge off before the first
+       wordline. The decoder's own row is still missed at ss (signoff/pending).
+     - unselected_wordline and precharge_off_before_wordline rows at every corner; decoder_delay
+       row of signoff/row_decoder.toml.

@@ -436,3 +436,117 @@ offset sigma, which the macro's sense_offset row samples on the same extracted a
 corner. The power bench runs three writes and their reads instead of five, 401 s against 642 s at
 tt, with 0.37287 against 0.37384 mW (``signoff sim`` of a copy of each deck). CI's table now
 counts the planted faults' reruns as well.
+
+Slice load read from a floating supply
+--------------------------------------
+
+The slice_load row's 21.05 fF on the schematic and 24.8 fF extracted, and the attempts recorded
+under Slice load over its budget, came from a false operating point. In the deck the supply net
+was named VDD, and with the parameter line that signoff appends to every run, ngspice put the
+core's supply pins on a floating net of its own. That net sat at 0.491 V, and so did every
+amplifier's drains and tail and every cell's q and qb. The deck's supply is now named VSUPPLY,
+as it is in every deck that starts from an operating point. With the rename, the direct solve of
+the core and the bare array failed, and the gmin stepping that followed dropped every .nodeset and
+left the cells at their midpoint (0.529 V). The bench therefore measures each line by a transient:
+every cell, latch and amplifier node starts from an .ic, each line's bias steps up by 10 mV in its
+turn, and the capacitance is the charge through the source over the step. It prints no figure
+unless every amplifier's drains and outputs are within 1% of the supply, every tail above the
+supply less 0.1 V, and every latch and cell at its rails, before the first step and at the end.
+On the schematic it gives 9.13 fF at tt, the architecture's 9.1 fF. The transient first took 10 to
+14 CPU-minutes a corner with steps 1.5 ns apart and was cut to steps 0.8 ns apart after a 1 ns
+settle. The array's bitline_cap bench, the leakage bench, the equaliser's bench, the offset bench
+and the crossing's offset bench now check the state they assume in the same way. bitline_cap moved
+from 20.43 to 20.55 fF at tt once its cells sat at their rails.
+
+Offset bench lost samples near the trip point
+---------------------------------------------
+
+A bisection step that landed within microvolts of the trip point left the StrongARM unresolved at
+the end of its window, and the sample printed no offset. An unresolved step is now taken as the
+trip point, and the interval is closed on it. With the bisection carried to 0.02 mV (15
+transients a sample) and the window still ending at 4 ns, 60 of the first 75 samples at ss closed
+on an unresolved step 20 to 40 uV from the trip point. The window now runs to 5.2 ns, just before
+precharge returns, and a step counts as unresolved when the outputs are still within half a
+supply of each other 1 ns before its end. A draw of 300 samples at ss with a seed that CI does not
+use (``signoff sim signoff/badlane.toml sense_offset --corner ss --samples 300 --seed 7``) gave a
+figure for every sample, with no step closed as unresolved (sigma 4.93 mV, -24.7 to +6.5 mV). The
+check that the tail floats near the lines before sense enable first refused every step of the
+planted fault sense_pair_from_the_tail, whose larger pair lets the tail float 150 mV under the
+lines, so the fault was caught by a missing figure instead of its sigma. The bench now refuses
+only a tail below half supply, which an early sense enable would leave.
+
+Sense offset from unequal bitlines
+----------------------------------
+
+Once the offset bench carried the drawn line (the extracted array's 20.43 and 18.05 fF and the
+extracted precharge and write driver) instead of 37 fF on each side, the amplifier's systematic
+offset read -14.7, -12.5 and -17.5 mV at tt, ss and ff against 1.5 mV, and the even amplifier on
+the core read -16 to -21 mV. The amplifier's input pair kicks both floating lines down by about
+0.4 V while it integrates, and the lighter line falls further, at about 4.6 mV a femtofarad of
+difference. In the bitcell, BL's Metal2 track runs 0.26 um from the VSS line and BLB's 0.57 um
+from the VDD line, so the array gives BL 2.4 fF more than BLB, and the core's extraction put
+20.55 against 17.53 fF of wire on an even column and 26.36 against 24.91 fF on an odd one. An
+ideal 3.02 fF added to one even BLB moved its amplifier from -18.35 to -1.14 mV at tt, so balance
+alone closes it. The write driver now carries a comb of wire on BLB (three BLB islands on Metal3
+and Metal4 between the fingers of a VSS ladder), which both columns take as mirror images and
+which the extraction gives the same at every corner. The odd column's two crossing tracks moved
+to 3.14 and 3.88 um, so that each runs beside one Metal4 sheet, and column 15's BL, which has no
+next pair beside it, got the VSS shapes that pair would bring. The lines are now within 0.07 fF
+(even 20.68 and 20.68 fF, odd 27.12 and 27.05 fF), and the systematic offset reads -0.09, -0.95
+and +1.34 mV, and the crossing's offset row -0.84, -0.74 and +1.49 mV at tt, ss and ff. What is
+left swings with the corner on wire that does not, so it comes from the devices' junctions or the
+neighbour's data, which were not looked into further.
+
+Crossing over one side of the even amplifier
+--------------------------------------------
+
+The odd column's Metal3 lines ran over the right half of the even amplifier only, where
+drain_blb saw 0.25 fF of them against 0.06 fF on drain_bl. The lines now cross on Metal4 over a
+Metal3 VSS shield, with a mirror image of the shield under the left half, and the outputs see
+nothing of them. The drains see 0.28 fF from each line, except 0.38 fF between odd BLB and
+drain_blb, which comes from the drain landing's via stack 0.42 um from the track, where no guard
+fits at minimum spacing. A shield carried over the drain's Metal2 strip moved it by 0.0004 fF and
+was not kept. The crossing's offset row on the core judges the rest. With the shield and the
+balanced tracks, the odd lines carry 27.1 fF of wire each in the core's extraction, against
+23.7 fF (BL) and 21.1 fF (BLB) with the Metal3 crossing.
+
+Previous row pulsed by a late address
+-------------------------------------
+
+Every input may change until 0.5 ns before the clock edge, and the address latches are open until
+the edge. On the drawn row slice, each predecoded line ran the slice's full height on Metal3 at a
+0.42 um pitch, with about 29 fF on it and 12 fF to each neighbour. When the address went from row
+0 to row 15, HI0 fell beside LO3 as LO3 rose and dragged it back under half supply, and in the
+checkerboard's write cycle after a read of the other row, row 0's wordline rose to 103% of the
+supply at ss while row 15 was written (``signoff sim`` of the checkerboard at ss). The pattern
+rewrites row 0 in its next cycle, so no bit error showed. The checkerboard now saves every wordline
+and prints the highest level of any unselected one (row unselected_wordline, at most 10%) and the
+time from precharge off to the first wordline (row precharge_off_before_wordline). The decoder
+bench moved to every address bit switching at once, and the decoder was resized in four steps,
+timed at ss on that bench:
+
+1. NMOS at 0.45 um throughout, the address inverters' PMOS at 0.70 um: 0.916 ns, LO3 still
+   dragged back.
+2. Each line's track cut to run from its predecoder to its last row only (10 to 22 fF, 7.6 fF
+   between neighbours): 0.716 ns.
+3. The line drivers' PMOS at 0.13 um instead of 0.18 um: 0.659 ns.
+4. The address inverters' PMOS at 1.0 um: 0.589 ns.
+
+The highest unselected wordline is now 1.0% at ss and 1.2% at ff. The decoder's own row asks for
+0.46 ns, the shortest time between the latched address moving and WLEN rising (0.467 ns at ss,
+from a transient of the control, latches, decoder and drivers run while sizing and not kept), so
+at ss the release of the old row (0.483 ns) only just fits and the select of the new one arrives
+late. The row stays in signoff/pending with these three attempts. The shorter line PMOS and wider
+inverters raised the standby current at ff from 3.80 to 3.94 nA a bit against 4.
+
+Row slice at its first DRC
+--------------------------
+
+Finger widths off the 5 nm grid put contacts off the grid, where they read as bars, and the Metal1
+around them off the grid too, so contact centres are snapped. Strips ended too close past a Via1
+and now run 0.15 um past it. Metal2 at the power stacks and the tie's active and P+ implant were
+under their minimum areas. The driver's last stage ends on a drain, which clashed with the
+wordline's via, so the wordline's Metal1 runs straight from that drain to the edge. The P+ implant
+stopped short of the array's at the left edge, and the output stage's left a gap at the VDD
+boundary. An address inverter PMOS of 0.80 um put its implant 0.26 um from the row edge, where the
+next row's line driver implant ran to the edge (pSD.b, 0.31 um); it is drawn at 1.0 um.

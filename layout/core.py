@@ -25,6 +25,9 @@ array_layout = block_script("array")
 precharge = block_script("precharge")
 write_driver = block_script("write_driver")
 sense_amp = block_script("sense_amp")
+wordline_driver = block_script("wordline_driver")
+row_decoder = block_script("row_decoder")
+ROW_BLOCKS = ("row_decoder", "wordline_driver")
 
 GDS = os.path.join(os.path.dirname(HERE), "build", "gds")
 DEFAULT_OUTPUT = os.path.join(GDS, "core.gds")
@@ -42,11 +45,15 @@ WRITE_BOTTOM = PRECHARGE_BOTTOM - write_driver.HEIGHT
 EVEN_AMP_BOTTOM = WRITE_BOTTOM - sense_amp.HEIGHT
 ODD_AMP_BOTTOM = EVEN_AMP_BOTTOM - sense_amp.HEIGHT
 
-# The odd column's lines step from Metal2 to Metal3 over the even column's amplifier
+# The odd column's lines step from Metal2 to Metal4 over the even column's amplifier
 DROP = 0.35
 LINE_WIDTH = 0.20
 VIA = 0.19
 ENDCAP = 0.05
+
+# A step with no offset still spans this much Metal3, for its minimum area
+STEP_LENGTH = 0.50
+UPPER_LAYERS = dict(drawing.LAYERS, via3=(49, 0), metal4=(50, 0), via4=(66, 0), metal5=(67, 0))
 
 # Straps beside column 0 that join the two rows of amplifiers (x in um)
 STRAP_X = {"VSS": 0.45, "VDD": 1.00, "SAE": 1.55}
@@ -104,16 +111,46 @@ def place(top, cell, width, x, y, mirrored=False):
     return transform
 
 
-def pass_over(top, layout, x, upper, lower):
+def pass_over(top, layout, entry, crossing, upper, lower):
     """One of the odd column's lines over the even column's amplifier: Metal2 down into the
-    amplifier's free band, Metal3 over it, and Metal2 again into the lower amplifier."""
+    amplifier's free band at x = entry, a Metal3 step to x = crossing, Metal4 over the
+    amplifier's shield, and the same steps back into the lower amplifier."""
+    def draw(name, x1, y1, x2, y2):
+        shape = db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+        top.shapes(layer(layout, name, UPPER_LAYERS)).insert(shape)
+
     half = LINE_WIDTH / 2
     cap = VIA / 2 + ENDCAP
+    step_left = min(entry, crossing) - cap
+    step_right = max(max(entry, crossing) + cap, step_left + STEP_LENGTH)
     for edge, sign in ((upper, -1), (lower, 1)):
         via_y = edge + sign * DROP
-        box(top, layout, "metal2", x - half, edge, x + half, via_y + sign * cap)
-        box(top, layout, "via2", x - VIA / 2, via_y - VIA / 2, x + VIA / 2, via_y + VIA / 2)
-    box(top, layout, "metal3", x - half, upper - DROP + cap, x + half, lower + DROP - cap)
+        draw("metal2", entry - half, edge, entry + half, via_y + sign * cap)
+        draw("via2", entry - VIA / 2, via_y - VIA / 2, entry + VIA / 2, via_y + VIA / 2)
+        draw("metal3", step_left, via_y - cap, step_right, via_y + cap)
+        draw("via3", crossing - VIA / 2, via_y - VIA / 2, crossing + VIA / 2, via_y + VIA / 2)
+    draw("metal4", crossing - half, upper - DROP + cap, crossing + half, lower + DROP - cap)
+
+
+def end_neighbour(top, layout, x):
+    """VSS in the place of a next pair's shield, sheet and plate right of the last pair, so that
+    the last odd column's BL sees the same neighbours over the even amplifier as every other."""
+    def draw(name, x1, y1, x2, y2):
+        top.shapes(layer(layout, name, UPPER_LAYERS)).insert(db.DBox(x1, y1, x2, y2))
+
+    # stand in for the shield, the sheet and the plate's edge
+    upper = WRITE_BOTTOM
+    left, right = x + sense_amp.SHIELD_X[0], x + sense_amp.SHIELD_X[1]
+    draw("metal3", left, upper - sense_amp.SHIELD_DEPTH[1], right, upper - sense_amp.SHIELD_DEPTH[0])
+    for name in ("metal4", "metal5"):
+        draw(name, left, EVEN_AMP_BOTTOM + sense_amp.PLATE_TOP, right, upper - sense_amp.PLATE_TOP)
+
+    # tie them to the amplifier's Metal2 shield line at its edge
+    depth = sense_amp.SHIELDS[0]
+    middle = (left + right) / 2
+    draw("metal2", x - 0.10, upper - depth - 0.10, middle + 0.15, upper - depth + 0.10)
+    for name in ("via2", "via3", "via4"):
+        draw(name, middle - VIA / 2, upper - depth - VIA / 2, middle + VIA / 2, upper - depth + VIA / 2)
 
 
 def label(top, layout, name, number, position):
@@ -156,8 +193,9 @@ def build():
             label(top, layout, f"Q{column}", number, amp * position)
 
         # carry the odd column's lines over the even column's amplifier
-        for track in sense_amp.FREE_TRACKS:
-            pass_over(top, layout, left + track, WRITE_BOTTOM, EVEN_AMP_BOTTOM)
+        for entry, crossing in zip(sense_amp.FREE_TRACKS, sense_amp.CROSSING_TRACKS):
+            pass_over(top, layout, left + entry, left + crossing, WRITE_BOTTOM, EVEN_AMP_BOTTOM)
+    end_neighbour(top, layout, pair_left(COLUMNS // 2))
 
     # label the buses at the first column
     first = pair_left(0)
@@ -167,6 +205,7 @@ def build():
         number, position = ports[block][name]
         label(top, layout, name, number, position + db.DVector(first, bottom))
     join_rows(top, layout, cells["sense_amp"])
+    place_row_slice(top, layout)
     return layout, top
 
 
@@ -213,6 +252,50 @@ def join_rows(top, layout, amp):
             box(top, layout, "via1", x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
         box(top, layout, "metal2", x - STRAP / 2, min(levels) - PAD / 2, x + STRAP / 2,
             max(levels) + PAD / 2)
+
+
+def read_row_blocks(layout):
+    """The row slice's two cells, read from their GDS files."""
+    options = db.LoadLayoutOptions()
+    options.cell_conflict_resolution = db.LoadLayoutOptions.RenameCell
+    cells = {}
+    for name in ROW_BLOCKS:
+        path = os.path.join(GDS, f"{name}.gds")
+        if not os.path.exists(path):
+            raise FileNotFoundError(f"there is no {path}; draw the block first")
+        before = {cell.cell_index() for cell in layout.each_cell()}
+        layout.read(path, options)
+        tops = [cell for cell in layout.each_cell()
+                if cell.cell_index() not in before and cell.is_top()]
+        if len(tops) != 1 or tops[0].name != name:
+            raise ValueError(f"{path} must hold one top cell named {name}")
+        cells[name] = tops[0]
+    return cells
+
+
+def place_row_slice(top, layout):
+    """Place the decoder and one driver a row left of the array, each driver at its own row's
+    position, so that its output meets that row's joined wordline bands at the array's edge and
+    the tie row between rows 7 and 8 stays clear."""
+    cells = read_row_blocks(layout)
+    edge = -array_layout.WELL_OVERHANG
+    decoder = place(top, cells["row_decoder"], 0.0, edge - row_decoder.SLICE_WIDTH, 0.0)
+    driver_x = edge - wordline_driver.WIDTH
+
+    # mirror every other row, so that neighbours share a rail
+    for row in range(array_layout.ROWS):
+        bottom = array_layout.row_bottom(row + 1)
+        if row % 2:
+            transform = db.DTrans(db.DTrans.M0, db.DVector(driver_x, bottom + wordline_driver.HEIGHT))
+        else:
+            transform = db.DTrans(db.DVector(driver_x, bottom))
+        top.insert(db.DCellInstArray(cells["wordline_driver"].cell_index(), transform))
+
+    # label the address and WLEN
+    ports = labels(layout, cells["row_decoder"])
+    for name in ("A0", "A1", "A2", "A3", "WLEN"):
+        number, position = ports[name]
+        label(top, layout, name, number, decoder * position)
 
 
 def main(argv=None):

@@ -21,6 +21,8 @@ PICTURES = (
     ("array.gds", "bitcell", "bitcell_layout.png", 520, 640, None),
     ("core.gds", "core", "core_layout.png", 560, 1000, None),
     ("core.gds", "core", "column_slice_layout.png", 420, 1000, (0.0, -44.0, 8.24, 2.0)),
+    ("core.gds", "core", "row_slice_layout.png", 520, 1000, (-20.4, -2.0, 0.6, 55.0)),
+    ("wordline_driver.gds", "wordline_driver", "wordline_driver_layout.png", 640, 300, None),
 )
 LIMIT = 200 * 1024
 

@@ -39,11 +39,23 @@ VSS_Y = HEIGHT - 7.15
 # Height of every Metal1 rail that reaches both edges, by net (um from the bottom edge)
 RAILS = {"VDD": (0.475, 6.13, 6.97), "VSS": (2.905, 9.95), "SAE": (8.69,)}
 
-# Metal3 tracks kept free for the odd column's bitlines, and the bands at the top and bottom
-# edges where Metal2 and Via2 stay free at the same x
+# The odd column's bitlines enter and leave on Metal2 at FREE_TRACKS, in bands at the top and
+# bottom edges where Metal2, Via2, Metal3 and Via3 stay free, and cross the cell on Metal4 at
+# CROSSING_TRACKS (BLB, BL), over a VSS shield on Metal3. BLB runs beside this cell's Metal4 sheet
+# and BL beside the next pair's, and the tracks are set from the core's extraction so that the
+# crossing adds the same to both lines (within 0.1 fF). BLB's Metal3 step keeps 0.21 um from BL's.
 FREE_TRACKS = (2.85, 3.64)
+CROSSING_TRACKS = (3.14, 3.88)
 FREE_TRACK_WIDTH = 0.20
 FREE_BAND = 0.60
+STEP_BAND = 0.50
+
+# Metal3 shields, one over each half of the cell, mirror images (x from the left edge and depth
+# from the top edge, um). They keep the wide-metal spacing of 0.24 um from the steps to Metal4,
+# which lie within STEP_BAND of each edge.
+SHIELD_X = (0.12, 1.30)
+SHIELD_DEPTH = (STEP_BAND + 0.25, HEIGHT - STEP_BAND - 0.25)
+SHEET_RIGHT = 2.76
 
 # Drain capacitors, from spice/sense_amp.sp, and their Metal5 plates (um). TopMetal1 stays half
 # its 1.64 um spacing inside every edge, so that abutted cells keep theirs apart.
@@ -118,16 +130,18 @@ class Sheet:
             place = self.both if mirrored else self.box
             place("metal1", x - 0.08, first - 0.05, x + 0.08, bottom + 0.05)
 
-    def plane(self, name, left, top, holes):
-        """A box centred in the cell, less some holes, drawn in strips between the holes' edges."""
+    def plane(self, name, left, top, holes, right=None):
+        """A box from left to right, less some holes, drawn in strips between the holes' edges."""
+        right = WIDTH - left if right is None else right
         cuts = sorted({top, HEIGHT - top} | {d for hole in holes for d in (hole[1], hole[3])})
         for upper, lower in zip(cuts, cuts[1:]):
             start = left
             for x1, d1, x2, d2 in sorted(holes):
                 if d1 < lower and d2 > upper:
-                    self.box(name, start, upper, x1, lower)
+                    self.box(name, start, upper, min(x1, right), lower)
                     start = x2
-            self.box(name, start, upper, WIDTH - left, lower)
+            if start < right:
+                self.box(name, start, upper, right, lower)
 
     def label(self, text, kind, x, d):
         self.box(f"{kind}_pin", x - 0.08, d - 0.08, x + 0.08, d + 0.08)
@@ -476,11 +490,9 @@ def draw_capacitors(sheet):
 
 
 def draw_drain_landings(sheet):
-    # Take each drain line up to its plate, the second landing the first turned half a turn.
-    # The first keeps clear of the tail's Metal2 and the second keeps Metal3 off the free track,
-    # so the second stands 0.04 um left of the exact image.
+    # take each drain line up to its plate, the second landing the first turned half a turn
     landings = ((1.64, DRAIN_LANDING, 0.10, 0.10),
-                (WIDTH - 1.68, HEIGHT - DRAIN_LANDING, 0.105, 0.14))
+                (WIDTH - 1.64, HEIGHT - DRAIN_LANDING, 0.10, 0.10))
     for x, depth, left, right in landings:
         sheet.box("metal2", x - left, depth - 0.145, x + right, depth + 0.145)
         for name in ("metal3", "metal4"):
@@ -489,9 +501,20 @@ def draw_drain_landings(sheet):
             sheet.via(level, x, depth)
 
     # A VSS sheet on Metal4 under both plates hides the circuits below, which differ between
-    # the two halves of the cell, so both drains see the same load.
+    # the two halves of the cell, so both drains see the same load. It stops short of the
+    # crossing tracks, which run under both plates over their whole length.
     holes = [(x - 0.34, depth - 0.615, x + 0.34, depth + 0.615) for x, depth, _, _ in landings]
-    sheet.plane("metal4", left=(WIDTH - PLATE_WIDTH) / 2, top=PLATE_TOP, holes=holes)
+    sheet.plane("metal4", left=(WIDTH - PLATE_WIDTH) / 2, top=PLATE_TOP, holes=holes,
+                right=SHEET_RIGHT)
+
+
+def draw_crossing_shields(sheet):
+    # Shield both halves on Metal3, so that the crossing lines above see VSS and the outputs and
+    # drains below see the same plane on both sides. Tie each shield to the Metal2 VSS lines.
+    sheet.both("metal3", SHIELD_X[0], SHIELD_DEPTH[0], SHIELD_X[1], SHIELD_DEPTH[1])
+    for depth in SHIELDS:
+        for x in (0.45, 1.00):
+            sheet.via(2, x, depth, mirrored=True)
 
 
 def draw_plate_ties(sheet):
@@ -535,6 +558,7 @@ def build():
     draw_bottom_routes(sheet)
     draw_capacitors(sheet)
     draw_drain_landings(sheet)
+    draw_crossing_shields(sheet)
     draw_plate_ties(sheet)
     draw_labels(sheet)
     return layout, cell

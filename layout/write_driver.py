@@ -4,6 +4,8 @@
 import os
 import sys
 
+import klayout.db as db
+
 import drawing
 
 CELL = "write_driver"
@@ -57,6 +59,20 @@ BLB_CONTACT_X = WIDTH - BL_CONTACT_X
 BLB_END = WIDTH - BL_END
 BLB_STEP = WIDTH - BL_STEP
 SUBSTRATE_TIE = (3.21, 3.51)
+
+# BLB balance comb on Metal3 and Metal4 (um)
+# In the bitcell BL runs nearer its VSS line than BLB does to VDD, so the array puts 2.4 fF more
+# on BL and the whole line 3.0 fF more. Islands of BLB between grounded fingers give that back,
+# because the amplifier's kickback turns every femtofarad of imbalance into 4.6 mV of offset.
+# The comb is wire, so that it stays the same at every corner. Its VSS ladder runs between the
+# two edge spines, which the mirrored neighbours share, so no BLB faces another column's line.
+COMB_BOTTOM = 0.12
+COMB_PITCH = 0.41
+COMB_FINGER = 0.20
+COMB_SPINE = 0.10
+COMB_ISLANDS = 3
+COMB_ISLAND_ENDS = (0.79, 1.75)
+BALANCE_LAYERS = dict(drawing.LAYERS, via3=(49, 0), metal4=(50, 0))
 
 
 
@@ -144,10 +160,43 @@ def draw(layout):
     add("metal1", BLB_CONTACT_X - 0.08, blb_middle - 0.30, BLB_X + 0.105, blb_middle + 0.30)
     via(BLB_X, blb_middle)
 
+    draw_balance(cell, layout)
+
     # run the Metal2 lines through the cell
     drawing.column_lines(add, ((VSS_X, 0.12), (BL_X, 0.10), (BLB_X, 0.10), (VDD_X, 0.12)), WIDTH,
                          HEIGHT)
     return cell
+
+
+def draw_balance(cell, layout):
+    def add(name, x1, y1, x2, y2):
+        shape = db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+        cell.shapes(drawing.layer(layout, name, BALANCE_LAYERS)).insert(shape)
+
+    def via(name, x, y):
+        add(name, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+    # Draw the VSS ladder, its spines on both edges, and tie it to the VSS line. The spines
+    # overrun the end fingers, so that the vias there keep their endcaps in the edge columns.
+    top = COMB_BOTTOM + 2 * COMB_ISLANDS * COMB_PITCH + COMB_FINGER
+    for name in ("metal3", "metal4"):
+        for x in (VSS_X, VDD_X):
+            add(name, x - COMB_SPINE, COMB_BOTTOM - 0.05, x + COMB_SPINE, top + 0.05)
+        for k in range(COMB_ISLANDS + 1):
+            y = COMB_BOTTOM + 2 * k * COMB_PITCH
+            add(name, VSS_X, y, VDD_X, y + COMB_FINGER)
+    for k in range(COMB_ISLANDS + 1):
+        for name in ("via2", "via3"):
+            via(name, VSS_X, COMB_BOTTOM + 2 * k * COMB_PITCH + COMB_FINGER / 2)
+
+    # draw the BLB islands between the fingers, each tied down to the BLB line
+    left, right = COMB_ISLAND_ENDS
+    for k in range(COMB_ISLANDS):
+        y = COMB_BOTTOM + (2 * k + 1) * COMB_PITCH
+        for name in ("metal3", "metal4"):
+            add(name, left, y, right, y + COMB_FINGER)
+        for name in ("via2", "via3"):
+            via(name, BLB_X, y + COMB_FINGER / 2)
 
 
 def build():

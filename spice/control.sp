@@ -26,17 +26,15 @@ XPR4 RD rd_b VDD VDD sg13_lv_pmos w=1.2u l=0.13u   ; RD feeds the timer's three-
 XNR4 RD rd_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * wordline enable, WLEN = ck and act
-* Three stages follow the gate so that WLEN rises well after precharge is off.
-XPW1 wlen_b ck VDD VDD sg13_lv_pmos w=1u l=0.13u     ; taper of about 3 a stage to the WLEN driver
+* The gate drives the WLEN inverter directly. Two more stages once delayed WLEN behind precharge
+* turning off, but they cost 110 ps of the clock-to-wordline budget at ss, and precharge still
+* turns off two gate delays ahead of the row gate.
+XPW1 wlen_b ck VDD VDD sg13_lv_pmos w=1u l=0.13u     ; fanout of about 2 into the WLEN driver
 XPW2 wlen_b act VDD VDD sg13_lv_pmos w=1u l=0.13u
 XNW1 wlen_b ck wlen_n VSS sg13_lv_nmos w=1u l=0.13u
 XNW2 wlen_n act VSS VSS sg13_lv_nmos w=1u l=0.13u
-XPW3 wlen_1 wlen_b VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XNW3 wlen_1 wlen_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XPW4 wlen_2 wlen_1 VDD VDD sg13_lv_pmos w=1.2u l=0.13u
-XNW4 wlen_2 wlen_1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XPW5 WLEN wlen_2 VDD VDD sg13_lv_pmos w=3u l=0.13u   ; sixteen row gates and the decoder wire
-XNW5 WLEN wlen_2 VSS VSS sg13_lv_nmos w=1.2u l=0.13u
+XPW5 WLEN wlen_b VDD VDD sg13_lv_pmos w=3u l=0.13u   ; sixteen row gates and the decoder wire
+XNW5 WLEN wlen_b VSS VSS sg13_lv_nmos w=1.2u l=0.13u
 
 * write enable, WDE = ck and WE and PCH_B
 * PCH_B itself enters the gate, so the write drivers cannot turn on before precharge is off at
@@ -62,12 +60,8 @@ XPF1 rep_b ck VDD VDD sg13_lv_pmos w=1u l=0.13u      ; the WLEN gate and stages,
 XPF2 rep_b VDD VDD VDD sg13_lv_pmos w=1u l=0.13u
 XNF1 rep_b ck rep_n VSS sg13_lv_nmos w=1u l=0.13u
 XNF2 rep_n VDD VSS VSS sg13_lv_nmos w=1u l=0.13u
-XPF3 rep_1 rep_b VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XNF3 rep_1 rep_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XPF4 rep_2 rep_1 VDD VDD sg13_lv_pmos w=1.2u l=0.13u
-XNF4 rep_2 rep_1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XPF5 rep_en rep_2 VDD VDD sg13_lv_pmos w=3u l=0.13u
-XNF5 rep_en rep_2 VSS VSS sg13_lv_nmos w=1.2u l=0.13u
+XPF5 rep_en rep_b VDD VDD sg13_lv_pmos w=3u l=0.13u
+XNF5 rep_en rep_b VSS VSS sg13_lv_nmos w=1.2u l=0.13u
 XCF1 rep_en VSS cparasitic c=15f                   ; estimate, sixteen row-gate inputs and the WLEN wire
 XPF6 rep_row_b rep_en VDD VDD sg13_lv_pmos w=0.3u l=0.13u   ; row gate as in the decoder
 XPF7 rep_row_b VDD VDD VDD sg13_lv_pmos w=0.3u l=0.13u

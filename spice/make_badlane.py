@@ -16,10 +16,13 @@ LATCH_SPAN_UM = 80.0
 
 # The precharge, write driver and sense amplifier are drawn and bring their own wire, the buses
 # along the 16 columns included. The joins between them lie in no block. The odd column's BL and
-# BLB cross the even column's amplifier on Metal3, which adds to each line the odd column's slice
-# load less the even column's (slice_load bench of signoff/core.toml at tt). SAE joins its two
-# rows of amplifiers beside column 0 over one amplifier's height.
-SLICE_PASS_OVER_FF = {"bl": 3.17, "blb": 3.56}
+# BLB cross the even column's amplifier on Metal4, which adds to each line the odd column's
+# extracted line capacitance less the even column's (Magic's extraction of the core, signoff
+# extract signoff/core.toml core). Of that, the part between the two lines goes in as a capacitor
+# between them and the rest to ground. SAE joins its two rows of amplifiers beside column 0 over
+# one amplifier's height.
+SLICE_PASS_OVER_FF = {"bl": 4.69, "blb": 4.63}
+SLICE_PASS_OVER_PAIR_FF = 1.75
 SAE_JOIN_UM = 17.10
 
 # Wire of the drawn array, for the schematic benches that type out their cells: the extracted
@@ -41,18 +44,24 @@ def pass_over_ff(line="bl"):
     return f"{SLICE_PASS_OVER_FF[line]:.2f}f"
 
 
+def pass_over_pair_ff():
+    """The crossing's capacitance between an odd column's BL and BLB."""
+    return f"{SLICE_PASS_OVER_PAIR_FF:.2f}f"
+
+
 def bitline_ff(line="bl", odd=False):
     """A line's wire to ground for the benches that type out their cells: the drawn array's less
-    the part to its partner, and an odd column's Metal3 over the even column's amplifier."""
+    the part to its partner, and an odd column's Metal4 over the even column's amplifier."""
     wire = ARRAY_BITLINE_WIRE_FF[line] - ARRAY_BITLINE_PAIR_FF
     if odd:
         wire += SLICE_PASS_OVER_FF[line]
     return f"{wire:.2f}f"
 
 
-def bitline_pair_ff():
-    """The drawn array's wire between BL and BLB of one column."""
-    return f"{ARRAY_BITLINE_PAIR_FF:.2f}f"
+def bitline_pair_ff(odd=False):
+    """The drawn array's wire between BL and BLB of one column, and an odd column's crossing."""
+    wire = ARRAY_BITLINE_PAIR_FF + (SLICE_PASS_OVER_PAIR_FF if odd else 0.0)
+    return f"{wire:.2f}f"
 
 
 def wordline_ff():
@@ -128,6 +137,7 @@ def netlist(name="badlane", split=False):
     for c in range(1, BITS, 2):
         out.append(f"Xcw_bl{c} bl{c} VSS cparasitic c={pass_over_ff('bl')}")
         out.append(f"Xcw_blb{c} blb{c} VSS cparasitic c={pass_over_ff('blb')}")
+        out.append(f"Xcw_pair{c} bl{c} blb{c} cparasitic c={pass_over_pair_ff()}")
     out += [
         "",
         "* estimated wire loads of the circuits that are not drawn yet",

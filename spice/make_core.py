@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Core netlist: the array and its 16 column slices"""
+"""Core netlist: the array, its row slice and its 16 column slices"""
 
 import argparse
 import os
@@ -20,6 +20,7 @@ def ports():
     names += [f"D{column}" for column in range(COLUMNS)]
     names += [f"DB{column}" for column in range(COLUMNS)]
     names += [f"Q{column}" for column in range(COLUMNS)]
+    names += [f"A{bit}" for bit in range(4)] + ["WLEN"]
     return names + ["VDD", "VSS"]
 
 
@@ -36,6 +37,12 @@ def netlist_text():
         "* array",
         f"Xarray {bitlines} {complements} {wordlines} VDD VSS array",
     ]
+
+    # type the row slice, the decoder and one driver a row
+    # The wordlines stay ports as well, so that a bench can still reach the line it measures.
+    row_lines = " ".join(f"ROW_B{r}" for r in range(ROWS))
+    lines += ["", "* row slice", f"Xdecoder A0 A1 A2 A3 WLEN {row_lines} VDD VSS row_decoder"]
+    lines += [f"Xwldrv{r} ROW_B{r} WL{r} VDD VSS wordline_driver" for r in range(ROWS)]
 
     # type one slice a column, top to bottom as drawn
     for column in range(COLUMNS):
@@ -57,7 +64,7 @@ def main(argv=None):
     os.makedirs(os.path.dirname(os.path.abspath(args.output)), exist_ok=True)
     with open(args.output, "w") as handle:
         handle.write(netlist_text())
-    print(f"make_core: wrote {args.output} (the array and {COLUMNS} column slices)", file=sys.stderr)
+    print(f"make_core: wrote {args.output} (the array, the row slice and {COLUMNS} column slices)", file=sys.stderr)
     return 0
 
 

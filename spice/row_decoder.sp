@@ -3,82 +3,76 @@
 .subckt row_decoder A0 A1 A2 A3 WLEN ROW_B0 ROW_B1 ROW_B2 ROW_B3 ROW_B4 ROW_B5 ROW_B6 ROW_B7 ROW_B8 ROW_B9 ROW_B10 ROW_B11 ROW_B12 ROW_B13 ROW_B14 ROW_B15 VDD VSS
 
 * complement the address
-* Small, because only two predecoder gates hang on each. The PMOS is long where it may be off in standby.
-XMA0N A0_B A0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-XMA0P A0_B A0 VDD VDD sg13_lv_pmos w=0.30u l=0.18u
-XMA1N A1_B A1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-XMA1P A1_B A1 VDD VDD sg13_lv_pmos w=0.30u l=0.18u
-XMA2N A2_B A2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-XMA2P A2_B A2 VDD VDD sg13_lv_pmos w=0.30u l=0.18u
-XMA3N A3_B A3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-XMA3P A3_B A3 VDD VDD sg13_lv_pmos w=0.30u l=0.18u
+* The address and its complement run side by side on Metal3, about 3.5 fF apart, and switch in
+* opposite directions, so both devices are the widest single finger that the drawn row takes.
+* The PMOS stays long, because it is off in standby whenever its bit is high.
+XMA0N A0_B A0 VSS VSS sg13_lv_nmos w=0.45u l=0.13u
+XMA0P A0_B A0 VDD VDD sg13_lv_pmos w=1.00u l=0.18u
+XMA1N A1_B A1 VSS VSS sg13_lv_nmos w=0.45u l=0.13u
+XMA1P A1_B A1 VDD VDD sg13_lv_pmos w=1.00u l=0.18u
+XMA2N A2_B A2 VSS VSS sg13_lv_nmos w=0.45u l=0.13u
+XMA2P A2_B A2 VDD VDD sg13_lv_pmos w=1.00u l=0.18u
+XMA3N A3_B A3 VSS VSS sg13_lv_nmos w=0.45u l=0.13u
+XMA3P A3_B A3 VDD VDD sg13_lv_pmos w=1.00u l=0.18u
 
 * predecode A1A0 to LO0..3 and A3A2 to HI0..3
-* The NAND2 stack at 0.30u matches a minimum inverter. The address settles during the low phase,
-* so the PMOS can be long for leakage.
-XMLO0N1 LO0_B A0_B LO0_S VSS sg13_lv_nmos w=0.30u l=0.13u
-XMLO0N2 LO0_S A1_B VSS VSS sg13_lv_nmos w=0.30u l=0.13u
-XMLO0P1 LO0_B A0_B VDD VDD sg13_lv_pmos w=0.30u l=0.18u
-XMLO0P2 LO0_B A1_B VDD VDD sg13_lv_pmos w=0.30u l=0.18u
-XMLO1N1 LO1_B A0 LO1_S VSS sg13_lv_nmos w=0.30u l=0.13u
-XMLO1N2 LO1_S A1_B VSS VSS sg13_lv_nmos w=0.30u l=0.13u
-XMLO1P1 LO1_B A0 VDD VDD sg13_lv_pmos w=0.30u l=0.18u
-XMLO1P2 LO1_B A1_B VDD VDD sg13_lv_pmos w=0.30u l=0.18u
-XMLO2N1 LO2_B A0_B LO2_S VSS sg13_lv_nmos w=0.30u l=0.13u
-XMLO2N2 LO2_S A1 VSS VSS sg13_lv_nmos w=0.30u l=0.13u
-XMLO2P1 LO2_B A0_B VDD VDD sg13_lv_pmos w=0.30u l=0.18u
-XMLO2P2 LO2_B A1 VDD VDD sg13_lv_pmos w=0.30u l=0.18u
-XMLO3N1 LO3_B A0 LO3_S VSS sg13_lv_nmos w=0.30u l=0.13u
-XMLO3N2 LO3_S A1 VSS VSS sg13_lv_nmos w=0.30u l=0.13u
-XMLO3P1 LO3_B A0 VDD VDD sg13_lv_pmos w=0.30u l=0.18u
-XMLO3P2 LO3_B A1 VDD VDD sg13_lv_pmos w=0.30u l=0.18u
-XMHI0N1 HI0_B A2_B HI0_S VSS sg13_lv_nmos w=0.30u l=0.13u
-XMHI0N2 HI0_S A3_B VSS VSS sg13_lv_nmos w=0.30u l=0.13u
-XMHI0P1 HI0_B A2_B VDD VDD sg13_lv_pmos w=0.30u l=0.18u
-XMHI0P2 HI0_B A3_B VDD VDD sg13_lv_pmos w=0.30u l=0.18u
-XMHI1N1 HI1_B A2 HI1_S VSS sg13_lv_nmos w=0.30u l=0.13u
-XMHI1N2 HI1_S A3_B VSS VSS sg13_lv_nmos w=0.30u l=0.13u
-XMHI1P1 HI1_B A2 VDD VDD sg13_lv_pmos w=0.30u l=0.18u
-XMHI1P2 HI1_B A3_B VDD VDD sg13_lv_pmos w=0.30u l=0.18u
-XMHI2N1 HI2_B A2_B HI2_S VSS sg13_lv_nmos w=0.30u l=0.13u
-XMHI2N2 HI2_S A3 VSS VSS sg13_lv_nmos w=0.30u l=0.13u
-XMHI2P1 HI2_B A2_B VDD VDD sg13_lv_pmos w=0.30u l=0.18u
-XMHI2P2 HI2_B A3 VDD VDD sg13_lv_pmos w=0.30u l=0.18u
-XMHI3N1 HI3_B A2 HI3_S VSS sg13_lv_nmos w=0.30u l=0.13u
-XMHI3N2 HI3_S A3 VSS VSS sg13_lv_nmos w=0.30u l=0.13u
-XMHI3P1 HI3_B A2 VDD VDD sg13_lv_pmos w=0.30u l=0.18u
-XMHI3P2 HI3_B A3 VDD VDD sg13_lv_pmos w=0.30u l=0.18u
+* The address changes as late as 0.5 ns before the clock edge, so the lines must settle by the
+* time WLEN rises. The 0.45u stack and PMOS drive the line driver's gates in about 120 ps at ss.
+* Only the selected gate has its PMOS off in standby, so they stay long.
+XMLO0N1 LO0_B A0_B LO0_S VSS sg13_lv_nmos w=0.45u l=0.13u
+XMLO0N2 LO0_S A1_B VSS VSS sg13_lv_nmos w=0.45u l=0.13u
+XMLO0P1 LO0_B A0_B VDD VDD sg13_lv_pmos w=0.45u l=0.18u
+XMLO0P2 LO0_B A1_B VDD VDD sg13_lv_pmos w=0.45u l=0.18u
+XMLO1N1 LO1_B A0 LO1_S VSS sg13_lv_nmos w=0.45u l=0.13u
+XMLO1N2 LO1_S A1_B VSS VSS sg13_lv_nmos w=0.45u l=0.13u
+XMLO1P1 LO1_B A0 VDD VDD sg13_lv_pmos w=0.45u l=0.18u
+XMLO1P2 LO1_B A1_B VDD VDD sg13_lv_pmos w=0.45u l=0.18u
+XMLO2N1 LO2_B A0_B LO2_S VSS sg13_lv_nmos w=0.45u l=0.13u
+XMLO2N2 LO2_S A1 VSS VSS sg13_lv_nmos w=0.45u l=0.13u
+XMLO2P1 LO2_B A0_B VDD VDD sg13_lv_pmos w=0.45u l=0.18u
+XMLO2P2 LO2_B A1 VDD VDD sg13_lv_pmos w=0.45u l=0.18u
+XMLO3N1 LO3_B A0 LO3_S VSS sg13_lv_nmos w=0.45u l=0.13u
+XMLO3N2 LO3_S A1 VSS VSS sg13_lv_nmos w=0.45u l=0.13u
+XMLO3P1 LO3_B A0 VDD VDD sg13_lv_pmos w=0.45u l=0.18u
+XMLO3P2 LO3_B A1 VDD VDD sg13_lv_pmos w=0.45u l=0.18u
+XMHI0N1 HI0_B A2_B HI0_S VSS sg13_lv_nmos w=0.45u l=0.13u
+XMHI0N2 HI0_S A3_B VSS VSS sg13_lv_nmos w=0.45u l=0.13u
+XMHI0P1 HI0_B A2_B VDD VDD sg13_lv_pmos w=0.45u l=0.18u
+XMHI0P2 HI0_B A3_B VDD VDD sg13_lv_pmos w=0.45u l=0.18u
+XMHI1N1 HI1_B A2 HI1_S VSS sg13_lv_nmos w=0.45u l=0.13u
+XMHI1N2 HI1_S A3_B VSS VSS sg13_lv_nmos w=0.45u l=0.13u
+XMHI1P1 HI1_B A2 VDD VDD sg13_lv_pmos w=0.45u l=0.18u
+XMHI1P2 HI1_B A3_B VDD VDD sg13_lv_pmos w=0.45u l=0.18u
+XMHI2N1 HI2_B A2_B HI2_S VSS sg13_lv_nmos w=0.45u l=0.13u
+XMHI2N2 HI2_S A3 VSS VSS sg13_lv_nmos w=0.45u l=0.13u
+XMHI2P1 HI2_B A2_B VDD VDD sg13_lv_pmos w=0.45u l=0.18u
+XMHI2P2 HI2_B A3 VDD VDD sg13_lv_pmos w=0.45u l=0.18u
+XMHI3N1 HI3_B A2 HI3_S VSS sg13_lv_nmos w=0.45u l=0.13u
+XMHI3N2 HI3_S A3 VSS VSS sg13_lv_nmos w=0.45u l=0.13u
+XMHI3P1 HI3_B A2 VDD VDD sg13_lv_pmos w=0.45u l=0.18u
+XMHI3P2 HI3_B A3 VDD VDD sg13_lv_pmos w=0.45u l=0.18u
 
 * drive the predecoded lines
-* Each line carries four row gates and its wire. Three of four lines sit low in standby with the
-* PMOS off, so L=0.18u. A 0.30u NMOS leaks no more than a 0.15u one here.
-XMLO0IN LO0 LO0_B VSS VSS sg13_lv_nmos w=0.30u l=0.13u
-XMLO0IP LO0 LO0_B VDD VDD sg13_lv_pmos w=0.45u l=0.18u
-XMLO1IN LO1 LO1_B VSS VSS sg13_lv_nmos w=0.30u l=0.13u
-XMLO1IP LO1 LO1_B VDD VDD sg13_lv_pmos w=0.45u l=0.18u
-XMLO2IN LO2 LO2_B VSS VSS sg13_lv_nmos w=0.30u l=0.13u
-XMLO2IP LO2 LO2_B VDD VDD sg13_lv_pmos w=0.45u l=0.18u
-XMLO3IN LO3 LO3_B VSS VSS sg13_lv_nmos w=0.30u l=0.13u
-XMLO3IP LO3 LO3_B VDD VDD sg13_lv_pmos w=0.45u l=0.18u
-XMHI0IN HI0 HI0_B VSS VSS sg13_lv_nmos w=0.30u l=0.13u
-XMHI0IP HI0 HI0_B VDD VDD sg13_lv_pmos w=0.45u l=0.18u
-XMHI1IN HI1 HI1_B VSS VSS sg13_lv_nmos w=0.30u l=0.13u
-XMHI1IP HI1 HI1_B VDD VDD sg13_lv_pmos w=0.45u l=0.18u
-XMHI2IN HI2 HI2_B VSS VSS sg13_lv_nmos w=0.30u l=0.13u
-XMHI2IP HI2 HI2_B VDD VDD sg13_lv_pmos w=0.45u l=0.18u
-XMHI3IN HI3 HI3_B VSS VSS sg13_lv_nmos w=0.30u l=0.13u
-XMHI3IP HI3 HI3_B VDD VDD sg13_lv_pmos w=0.45u l=0.18u
-
-* add predecoded line wire, estimated
-* About 40 um along the 16 rows at 0.1 fF/um
-XCLO0 LO0 VSS cparasitic c=4f
-XCLO1 LO1 VSS cparasitic c=4f
-XCLO2 LO2 VSS cparasitic c=4f
-XCLO3 LO3 VSS cparasitic c=4f
-XCHI0 HI0 VSS cparasitic c=4f
-XCHI1 HI1 VSS cparasitic c=4f
-XCHI2 HI2 VSS cparasitic c=4f
-XCHI3 HI3 VSS cparasitic c=4f
+* Each line carries four row gates and 10 to 22 fF of drawn wire, 7.6 fF of it to each neighbour.
+* The PMOS is at minimum length although three of four are off in standby: at L=0.18u the line
+* rose too slowly for the row gates to settle before WLEN at ss, and the minimum length costs
+* about 17 nA of the macro's leakage at ff.
+XMLO0IN LO0 LO0_B VSS VSS sg13_lv_nmos w=0.45u l=0.13u
+XMLO0IP LO0 LO0_B VDD VDD sg13_lv_pmos w=1.00u l=0.13u
+XMLO1IN LO1 LO1_B VSS VSS sg13_lv_nmos w=0.45u l=0.13u
+XMLO1IP LO1 LO1_B VDD VDD sg13_lv_pmos w=1.00u l=0.13u
+XMLO2IN LO2 LO2_B VSS VSS sg13_lv_nmos w=0.45u l=0.13u
+XMLO2IP LO2 LO2_B VDD VDD sg13_lv_pmos w=1.00u l=0.13u
+XMLO3IN LO3 LO3_B VSS VSS sg13_lv_nmos w=0.45u l=0.13u
+XMLO3IP LO3 LO3_B VDD VDD sg13_lv_pmos w=1.00u l=0.13u
+XMHI0IN HI0 HI0_B VSS VSS sg13_lv_nmos w=0.45u l=0.13u
+XMHI0IP HI0 HI0_B VDD VDD sg13_lv_pmos w=1.00u l=0.13u
+XMHI1IN HI1 HI1_B VSS VSS sg13_lv_nmos w=0.45u l=0.13u
+XMHI1IP HI1 HI1_B VDD VDD sg13_lv_pmos w=1.00u l=0.13u
+XMHI2IN HI2 HI2_B VSS VSS sg13_lv_nmos w=0.45u l=0.13u
+XMHI2IP HI2 HI2_B VDD VDD sg13_lv_pmos w=1.00u l=0.13u
+XMHI3IN HI3 HI3_B VSS VSS sg13_lv_nmos w=0.45u l=0.13u
+XMHI3IP HI3 HI3_B VDD VDD sg13_lv_pmos w=1.00u l=0.13u
 
 * gate each row with WLEN
 * WLEN sits next to the output because it arrives last. A 0.45u three-high stack and 0.30u PMOS

@@ -11,6 +11,7 @@ DECK = os.path.join(ROOT, "benches", "bitline_cap.sp")
 CASES = os.path.join(ROOT, "tests", "cases")
 STAND_IN = os.path.join(CASES, "bitline_cap_array.sp")
 SHORTED = os.path.join(CASES, "bitline_cap_shorted.sp")
+MIDPOINT = os.path.join(CASES, "bitline_cap_midpoint.sp")
 
 # Relative tolerance on a known capacitance
 TOLERANCE = 0.005
@@ -62,6 +63,14 @@ class BadInputs(unittest.TestCase):
         self.assertNotEqual(code, 0, output)
         self.assertNotIn("cap_ff", figures)
         self.assertIn("not at its bias", output)
+
+    def test_cell_at_midpoint_fails(self):
+        say("a cell at its midpoint must stop the bench")
+        values = {"bl0": 12, "blb0": 7, "bl8": 9, "wl0": 30, "pair": 1}
+        code, figures, output = run_deck(MIDPOINT, {f"c_{k}": f"{v}f" for k, v in values.items()})
+        self.assertNotEqual(code, 0, output)
+        self.assertNotIn("cap_ff", figures)
+        self.assertIn("away from their rails", output)
 
     def test_missing_array_fails(self):
         say("no array subcircuit must stop the bench")

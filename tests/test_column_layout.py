@@ -13,6 +13,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 LAYOUT = os.path.join(ROOT, "layout")
 BUSES = {"precharge": "PCH_B", "write_driver": "WDE"}
 METAL1, METAL2, BOUNDARY = (8, 0), (10, 0), (189, 4)
+METAL3, METAL4, VIA2 = (30, 0), (50, 0), (29, 0)
 TOLERANCE = 0.0005
 
 # Read a drawn cell and its script's constants with the layout Python, and print them as JSON.
@@ -179,6 +180,20 @@ class Cells(unittest.TestCase):
         say("adding the two heights against the slice's share beside two amplifiers")
         height = sum(cell["height"] for cell in self.cells.values())
         self.assertLess(height, 40.0 - 2 * 17.0)
+
+    def test_balance_islands_sit_inside_the_ladder(self):
+        say("checking the write driver's BLB islands: tied to BLB, clear of both edges")
+        cell = self.cells["write_driver"]
+        width, blb = cell["width"], cell["lines"]["BLB"]
+        for layer in (METAL3, METAL4):
+            islands = [box for box in cell["boxes"][f"{layer[0]}/{layer[1]}"]
+                       if box[0] > 0.1 + TOLERANCE and box[2] < width - 0.1 - TOLERANCE]
+            self.assertEqual(len(islands), 3, layer)
+            for left, bottom, right, top in islands:
+                self.assertGreaterEqual(left, 0.1 + 0.21 - TOLERANCE)
+                self.assertLessEqual(right, width - 0.1 - 0.21 + TOLERANCE)
+                self.assertTrue(left < blb < right)
+                self.assertTrue(boxes_at(cell, VIA2, blb, (bottom + top) / 2), (bottom, top))
 
     def test_reports_progress(self):
         for name, result in self.results.items():

@@ -200,16 +200,17 @@ class OffsetLog(unittest.TestCase):
             with self.assertRaises(terms.SimulationFailed):
                 terms.read_offset(line + "\n" + LOG)
 
-    def test_deck_bisects_longer(self):
+    def test_deck_bisects_finer(self):
         deck = terms.build_deck("ss", SENSE_AMP.read_text(), KIT_MODELS, terms.BENCH.read_text())
-        self.assertIn("dowhile runs < 19", deck)
-        self.assertIn("tran 10p 5.2n", deck)
-        self.assertNotIn("tran 10p 4n", deck)
+        self.assertIn("let resolution = 2e-7", deck)
+        self.assertNotIn("let resolution = 2e-5", deck)
+        self.assertIn(".subckt precharge", deck)
+        self.assertIn(".subckt write_driver", deck)
         self.assertIn(".lib /kit/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_ss", deck)
         self.assertIn(".param vdd=1.08", deck)
 
     def test_bench_without_loop_fails(self):
-        bench = terms.BENCH.read_text().replace("dowhile runs < 11", "dowhile runs < 12")
+        bench = terms.BENCH.read_text().replace("let resolution = 2e-5", "let resolution = 3e-5")
         with self.assertRaisesRegex(ValueError, "bisection"):
             terms.build_deck("tt", SENSE_AMP.read_text(), KIT_MODELS, bench)
 

@@ -14,7 +14,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SCRIPT = os.path.join(ROOT, "layout", "sense_amp.py")
 NETLIST = os.path.join(ROOT, "spice", "sense_amp.sp")
 
-METAL1, METAL2, VIA2, METAL3 = 8, 10, 29, 30
+METAL1, METAL2, VIA2, METAL3, VIA3, METAL4 = 8, 10, 29, 30, 49, 50
 METAL_SPACE = 0.21
 EPSILON = 1e-6
 
@@ -130,11 +130,32 @@ class Drawing(unittest.TestCase):
         listed = sorted(round(y, 3) for heights in self.values["RAILS"].values() for y in heights)
         self.assertEqual(drawn, listed)
 
-    def test_metal3_tracks_free(self):
-        say("looking for Metal3 on the odd column's tracks")
-        for x in self.values["FREE_TRACKS"]:
+    def test_metal4_tracks_free(self):
+        say("looking for Metal4 on the odd column's crossing tracks")
+        for x in self.values["CROSSING_TRACKS"]:
             for window in track_window(x, self.values["FREE_TRACK_WIDTH"], self.values["HEIGHT"]):
-                self.assertEqual(intruders(self.boxes, {METAL3}, *window), [], x)
+                self.assertEqual(intruders(self.boxes, {METAL4}, *window), [], x)
+
+    def test_metal3_steps_free(self):
+        say("looking for Metal3 and Via3 where the odd column's lines step to Metal4")
+        for entry, crossing in zip(self.values["FREE_TRACKS"], self.values["CROSSING_TRACKS"]):
+            for x in (entry, crossing):
+                for window in track_window(x, self.values["FREE_TRACK_WIDTH"], self.values["HEIGHT"],
+                                           self.values["STEP_BAND"]):
+                    self.assertEqual(intruders(self.boxes, {METAL3, VIA3}, *window), [], x)
+
+    def test_shield_under_tracks(self):
+        say("checking that a Metal3 shield lies under each crossing track, mirrored on the other half")
+        width = self.values["WIDTH"]
+        wide = [box for box in self.boxes if box[0] == METAL3 and box[3] - box[1] > 1.0]
+        for x in self.values["CROSSING_TRACKS"]:
+            under = [box for box in wide if box[1] < x - 0.10 and box[3] > x + 0.10]
+            self.assertEqual(len(under), 1, x)
+            left, bottom, right, top = under[0][1:]
+            mirrored = [box for box in wide if abs(box[1] - (width - right)) < EPSILON
+                        and abs(box[3] - (width - left)) < EPSILON
+                        and abs(box[2] - bottom) < EPSILON and abs(box[4] - top) < EPSILON]
+            self.assertEqual(len(mirrored), 1, x)
 
     def test_metal2_bands_free(self):
         say("looking for Metal2 and Via2 near the edges on the odd column's tracks")

@@ -10,6 +10,7 @@ import unittest
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DECK = os.path.join(ROOT, "benches", "sense_offset.sp")
 SENSE_AMP = os.path.join(ROOT, "spice", "sense_amp.sp")
+COLUMN_BLOCKS = [os.path.join(ROOT, "spice", name) for name in ("precharge.sp", "write_driver.sp")]
 DUT_LINE = "XSA BL BLB SAE Q VDD 0 sense_amp"
 
 # Tolerance of a planted offset against the unplanted one, in mV
@@ -27,7 +28,7 @@ def kit_header(pdk_root):
         ".param vdd=1.2",
         '.include "%s"' % stdcells,
         '.include "%s"' % SENSE_AMP,
-    ]) + "\n"
+    ] + ['.include "%s"' % path for path in COLUMN_BLOCKS]) + "\n"
 
 
 def plant(body, offset_mv):
@@ -131,6 +132,29 @@ class SenseOffsetBisection(unittest.TestCase):
         self.assertIn(DUT_LINE, self.body)
         body = self.body.replace(DUT_LINE, DUT_LINE + "\nRLEAK BL 0 3meg")
         figures = self.simulate("leaking_line", body)
+        self.assertNotIn("offset_mv", figures)
+
+    # a step left unresolved closes the bisection on itself
+    def test_unresolved_step_taken_as_trip_point(self):
+        self.assertEqual(self.body.count("meas tran apart_late find apart at=4.2n"), 1)
+        body = self.body.replace("meas tran apart_late find apart at=4.2n", "meas tran apart_late find apart at=1.9n")
+        path = os.path.join(self.work, "early_window.sp")
+        with open(path, "w") as handle:
+            handle.write(self.title + self.header + body)
+        result = subprocess.run(["ngspice", "-b", path], cwd=self.work, capture_output=True, text=True,
+                                env=dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=self.pdk_root), timeout=600)
+        print("  running early_window", flush=True)
+        self.assertIn("unresolved at the end of the window", result.stdout)
+        found = [float(value) for value in re.findall(r"^offset_mv = (\S+)$", result.stdout, re.M)]
+        self.assertEqual(len(found), 1, result.stdout[-2000:])
+        print("  window 1 ns after SAE, trip point taken at %.2f mV" % found[0], flush=True)
+        self.assertAlmostEqual(found[0], self.reference(), delta=0.5)
+
+    # an amplifier that never decides must print nothing
+    def test_no_sense_enable(self):
+        line = "VSAE sae_in 0 pulse(0 {vdd} 0.8n 100p 100p 5n 10n)"
+        self.assertIn(line, self.body)
+        figures = self.simulate("no_sense_enable", self.body.replace(line, "VSAE sae_in 0 0"))
         self.assertNotIn("offset_mv", figures)
 
     # a deck that cannot run must print nothing

@@ -22,9 +22,11 @@ def say(text):
     print(f"  {text}", file=sys.stderr, flush=True)
 
 
-def run_deck(netlist, values):
-    """Run the bench on stand-in cells, values in fF, and return (return code, figures, output)."""
+def run_deck(netlist, values, latch_level=0):
+    """Run the bench on stand-in cells, values in fF and the fifth amplifier's latch_q in V, and
+    return (return code, figures, output)."""
     parameters = {name: f"{value}f" for name, value in values.items()}
+    parameters["latch_level"] = f"{latch_level:g}"
     return stand_in_deck.run_deck(DECK, netlist, parameters)
 
 
@@ -64,6 +66,19 @@ class BadInputs(unittest.TestCase):
         code, figures, output = run_deck(None, DEFAULTS)
         self.assertNotIn("slice_ff", figures)
         self.assertNotEqual(code, 0, output)
+
+    def test_latch_at_midpoint_fails(self):
+        say("an amplifier's latch at mid-supply must stop the bench")
+        code, figures, output = run_deck(STAND_IN, DEFAULTS, latch_level=0.6)
+        self.assertNotEqual(code, 0, output)
+        self.assertNotIn("slice_ff", figures)
+        self.assertIn("away from their state", output)
+
+    def test_latch_near_its_rail_passes(self):
+        say("a latch 50 mV off its rail is still at its rail")
+        code, figures, output = run_deck(STAND_IN, DEFAULTS, latch_level=0.05)
+        self.assertEqual(code, 0, output)
+        self.assertIn("slice_ff", figures)
 
     def test_array_heavier_fails(self):
         say("a core lighter than its own array is no measurement")

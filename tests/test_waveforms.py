@@ -117,6 +117,14 @@ def late_wordline(pattern, row, rise_ns):
         for edge, cycle in zip(pattern.edges, plan.CHECKERBOARD) if cycle[1] == row)
 
 
+def add_pulse(pattern, row, cycle, start_ns, stop_ns, share):
+    """Add a pulse to share of the supply on a row's wordline, timed from a cycle's edge."""
+    edge = pattern.edges[cycle]
+    name = f"v(xmacro.wl{row})"
+    pattern.waves[name] = pattern.waves[name] + ramp(pattern.time, edge + start_ns * NS,
+                                                     edge + stop_ns * NS, 0, share * VDD)
+
+
 def extended_run(index, **changes):
     """Synthetic waveforms of one clean part of the extended run, with its start and end states."""
     pattern, words, q_word = plan.extended_part(index)
@@ -309,6 +317,69 @@ class CheckerboardTest(unittest.TestCase):
         pattern = Pattern()
         pattern.waves["v(xmacro.wde)"][:] = 0.0
         with self.assertRaisesRegex(waveforms.MeasurementError, "write enable"):
+            waveforms.checkerboard(pattern.waves, VDD, plan.CHECKERBOARD)
+
+    def test_first_wordline_after_precharge(self):
+        print("checkerboard: precharge off to the first wordline at 10%, shortest of either row")
+        figures = waveforms.checkerboard(Pattern().waves, VDD, plan.CHECKERBOARD)
+        self.assertAlmostEqual(figures["precharge_off_to_wl_ps"], 220, delta=5)
+        for early, other in ((0, 15), (15, 0)):
+            pattern = Pattern()
+            late_wordline(pattern, early, 0.25)
+            late_wordline(pattern, other, 0.3)
+            figures = waveforms.checkerboard(pattern.waves, VDD, plan.CHECKERBOARD)
+            self.assertAlmostEqual(figures["precharge_off_to_wl_ps"], 70, delta=5)
+
+    def test_wordline_ahead_of_precharge(self):
+        print("checkerboard: a wordline at 10% before precharge is off gives a negative lead")
+        pattern = Pattern()
+        late_wordline(pattern, 0, 0.1)
+        figures = waveforms.checkerboard(pattern.waves, VDD, plan.CHECKERBOARD)
+        self.assertAlmostEqual(figures["precharge_off_to_wl_ps"], -80, delta=5)
+
+    def test_unselected_wordline_pulse(self):
+        print("checkerboard: the highest pulse on an unselected wordline, whichever row it is on")
+        self.assertEqual(waveforms.checkerboard(Pattern().waves, VDD, plan.CHECKERBOARD)
+                         ["unselected_wl_peak_pct"], 0)
+        # cycle 3 selects row 15 after row 0, cycle 5 row 0 after row 15
+        for first, second in ((0.3, 0.2), (0.2, 0.3)):
+            pattern = Pattern()
+            add_pulse(pattern, 0, 3, 0.5, 0.7, first)
+            add_pulse(pattern, 15, 5, 0.5, 0.7, second)
+            figures = waveforms.checkerboard(pattern.waves, VDD, plan.CHECKERBOARD)
+            self.assertAlmostEqual(figures["unselected_wl_peak_pct"], 30, delta=0.5)
+            self.assertAlmostEqual(figures["precharge_off_to_wl_ps"], 220, delta=5)
+
+    def test_pulse_before_the_selected_row(self):
+        print("checkerboard: a pulse on the previous row ahead of precharge off sets the lead")
+        pattern = Pattern()
+        add_pulse(pattern, 0, 3, 0.05, 0.35, 0.3)
+        figures = waveforms.checkerboard(pattern.waves, VDD, plan.CHECKERBOARD)
+        self.assertAlmostEqual(figures["unselected_wl_peak_pct"], 30, delta=0.5)
+        # 10% of the supply is a third of the way up a 100 ps edge to 30%, at 33 ps, and PCH_B
+        # passes 90% at 140 ps
+        self.assertAlmostEqual(figures["precharge_off_to_wl_ps"], -107, delta=5)
+
+    def test_pulse_in_the_low_phase(self):
+        print("checkerboard: a pulse just before the edge counts in the cycle it leads into")
+        pattern = Pattern()
+        add_pulse(pattern, 15, 5, -0.15, -0.05, 0.5)
+        figures = waveforms.checkerboard(pattern.waves, VDD, plan.CHECKERBOARD)
+        self.assertAlmostEqual(figures["unselected_wl_peak_pct"], 50, delta=1)
+        self.assertLess(figures["precharge_off_to_wl_ps"], -200)
+
+    def test_only_selected_rows_saved(self):
+        print("checkerboard: a run that saved only the selected row has no unselected figure")
+        pattern = Pattern(pattern=plan.WRITE_READ)
+        figures = waveforms.checkerboard(pattern.waves, VDD, plan.WRITE_READ)
+        self.assertNotIn("unselected_wl_peak_pct", figures)
+        self.assertAlmostEqual(figures["precharge_off_to_wl_ps"], 220, delta=5)
+
+    def test_precharge_never_off(self):
+        print("checkerboard: a PCH_B that never rises fails")
+        pattern = Pattern()
+        pattern.waves["v(xmacro.pch_b)"][:] = 0.0
+        with self.assertRaisesRegex(waveforms.MeasurementError, "precharge"):
             waveforms.checkerboard(pattern.waves, VDD, plan.CHECKERBOARD)
 
     def test_storage_between_rails(self):

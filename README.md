@@ -138,37 +138,55 @@ the regenerated files with the script.
 
 ## Layout
 
-The array and the column slice below it are drawn, each block by its own klayout.db script that
-writes build/gds/.
+The array, the column slice below it and the row slice to its left are drawn, each block by its
+own klayout.db script that writes build/gds/.
 
 | block | script | size (um) | configuration and its own row |
 |---|---|---|---|
 | array with its dummy ring | layout/array.py | 38.28 by 55.32 | signoff/array.toml, bitline capacitance |
 | precharge, one column | layout/precharge.py | 2.06 by 2.25 | signoff/precharge.toml, equalisation at the end of the low phase |
 | write driver, one column | layout/write_driver.py | 2.06 by 3.54 | signoff/write_driver.toml, BL pull-down time |
-| sense amplifier, one column | layout/sense_amp.py | 4.12 by 17.10 | signoff/sense_amp.toml, systematic offset |
-| core: the array and 16 column slices | layout/core.py | 38.28 by 95.31 | signoff/core.toml, DRC and LVS as one cell, slice load on a bitline |
+| sense amplifier, one column | layout/sense_amp.py | 4.12 by 17.10 | signoff/sense_amp.toml, systematic offset on the drawn line |
+| wordline driver, one row | layout/wordline_driver.py | 6.91 by 2.82 | signoff/wordline_driver.toml, rise into the extracted wordline |
+| row decoder, predecoders and 16 row gates | layout/row_decoder.py | 12.75 wide, the array's height | signoff/row_decoder.toml, address to row line |
+| core: the array, 16 column slices and the row slice | layout/core.py | 57.94 by 95.31 | signoff/core.toml, DRC and LVS as one cell, slice load on a bitline, the even amplifier's offset with the odd column reading |
 
 layout/array.py places the bitcell 16 by 16 with mirroring, so that neighbours share contacts and
 wells, and adds the dummy ring and the substrate and well ties. The column slice continues each
 bitline pair straight down on Metal2: the precharge, the write driver and the sense amplifiers of
 a pair of columns sit one above the other under the pair, the odd column's blocks mirrored. The
 amplifiers are 4.12 um wide, so the even column's amplifier sits above the odd column's, and the
-odd column's BL and BLB cross the upper amplifier on Metal3, on tracks of equal length that the
-amplifier keeps free. Each matched pair of the amplifier is drawn mirror-symmetric about the
-cell's centre line in one orientation, with poly dummies at both edges, and its two MIM drain
-capacitors are stacked over it. layout/core.py reads the blocks' GDS files, places them by
-abutment and ties the two rows of amplifiers to SAE, VDD and VSS on Metal2 straps beside column 0.
-layout/plot.py draws the pictures in doc/ from the built GDS (`make pictures`).
+odd column's BL and BLB cross the upper amplifier on Metal4, over a Metal3 VSS shield that is
+mirrored under both halves of the amplifier. In the bitcell BL runs closer to a supply line than
+BLB does, so the drawn BL carries about 3 fF more than BLB, and the amplifier's kickback turned
+that into 12 to 18 mV of offset. The write driver therefore carries a comb of wire on BLB that
+balances the two lines within 0.1 fF in both columns of a pair. Each matched pair of the amplifier
+is drawn as mirror images about the cell's centre line, sharing a source, with poly dummies at
+both edges, and its two MIM drain capacitors are stacked over it. Mirroring cancels gradients and
+the random terms of the kit's mismatch model; it does not cover effects that depend on the
+direction of the current through a device, such as source and drain asymmetry, nor the one
+substrate tie in the cell's top corner.
 
-The row circuits, the control, the sense timer and the input latches are not drawn yet. They are
-simulated as schematics, with 0.1 fF/um of estimated wire on their routes to the array and the
-column slices. The drawn wiring is extracted for capacitance only, and its capacitance is typical
-at every corner: the corners' res and cap keys select the kit's resistor and capacitor models but
-do not move Magic's wire capacitance. `make wiring` runs a write and its read at ss and sf with
-every extracted wire capacitance times 1.2 (doc/crossings.rst).
+The row slice is 19.66 um wide. One wordline driver a row sits against the array's left edge, its
+output on Metal1 meeting the row's joined wordline bands, and the decoder's row gate sits beside
+it. The slice follows the array's row positions, so the tie row between rows 7 and 8 lies between
+drivers 7 and 8, and the slice's supply tracks on Metal3 tie into the straps of all three tie
+rows. The two predecoders sit in the rows of the slice, and each of their eight lines runs on
+Metal3 only from its predecoder to its last row, so that neighbouring lines couple little.
+layout/core.py reads the blocks' GDS files, places them by abutment and ties the two rows of
+amplifiers to SAE, VDD and VSS on Metal2 straps beside column 0. layout/plot.py draws the pictures
+in doc/ from the built GDS (`make pictures`).
+
+The control, the sense timer and the input latches are not drawn yet. They are simulated as
+schematics, with 0.1 fF/um of estimated wire on their routes to the array and the slices. The
+drawn wiring is extracted for capacitance only, and its capacitance is typical at every corner:
+the corners' res and cap keys select the kit's resistor and capacitor models but do not move
+Magic's wire capacitance. `make wiring` runs a write and its read at ss and sf with every
+extracted wire capacitance times 1.2 (doc/crossings.rst).
 
 ![core](doc/core_layout.png)
+
+![row slice](doc/row_slice_layout.png)
 
 ## Layout of the project
 
