@@ -12,47 +12,44 @@ Every figure below is marked with the netlist that produced it:
 =========  ==========================================================================================
 Mark       Meaning
 =========  ==========================================================================================
-extracted  the drawn array with its dummy ring, and the drawn precharge, write driver and sense
-           amplifier of every column, each extracted from its layout (capacitance only), with the
-           wire between the column blocks that lies in no block taken from the drawn core; the row
-           circuits, control, sense timer and input latches on the schematic with estimated wire
+extracted  the drawn array with its dummy ring, the drawn precharge, write driver and sense
+           amplifier of every column, and the drawn row decoder and wordline drivers, each
+           extracted from its layout (capacitance only), with the wire between the column blocks
+           that lies in no block taken from the drawn core; the control, sense timer and input
+           latches on the schematic with estimated wire
 schematic  transistor netlists of the blocks, with estimated wire loads
 model      the timed SystemVerilog model (doc/model.rst), whose parameters the model bench measures
-           on transistors at the same corner, with the column blocks extracted
+           on transistors at the same corner, with the drawn blocks extracted
 =========  ==========================================================================================
 
-Unless a table names another run, its figures come from ``make signoff`` on commit a22a46f, which
-runs ``signoff run`` on every configuration in signoff/ and is called the sign-off run below
-(reports in build/signoff/). Mismatch figures are taken over 30 fixed-seed samples at each corner.
-Two later changes moved figures of this datasheet, both to keep CI within its CPU budget
-(doc/failures.rst, CI over its CPU budget with the drawn column). The bitline_split bench's idle
-cycle was shortened, which lowered its nominal split by 0.5 to 0.7% at the five corners, and the
-power bench runs six cycles instead of ten, which gives 0.373 mW at tt. In the CI run of commit
-f1ad73a, which has both changes, the split bench's least of 30 samples was 179.6 mV at ss (180.7
-below), the power 0.373 mW and the model's access error at most 4.00% (4.05% below). The drawn
-wiring is typical at every corner: the corners' res and cap keys select the kit's resistor and
-capacitor models and do not move the extracted wire capacitance, and doc/crossings.rst gives a run
-with all of it 20% higher.
+Unless a table names another run, its figures come from the CI run of commit 86faa4f, which runs
+``signoff run`` on every configuration in signoff/ on a clean clone and is called the sign-off run
+below (reports in build/signoff/). Mismatch figures are taken over 30 fixed-seed samples at each
+corner. The drawn wiring is typical at every corner: the corners' res and cap keys select the
+kit's resistor and capacitor models and do not move the extracted wire capacitance, and
+doc/crossings.rst gives a run with all of it 20% higher.
 
 Summary
 -------
 
-===================================  =======================================  =========
-Parameter                            Value                                    Mark
-===================================  =======================================  =========
-Organisation                         16 words of 16 bits, one port
-Supply                               1.2 V nominal, 1.08 to 1.32 V
-Temperature                          0 to 85 C
-Clock                                125 MHz (8 ns period)
-Read access, worst corner            2.40 ns at ss (limit 4.5 ns)             extracted
-Supply power, tt, 125 MHz            0.374 mW (limit 0.8 mW)                  extracted
-Standby leakage, ff, 1.32 V, 85 C    3.80 nA a bit (limit 4 nA)               extracted
-Smallest margin in sigma             12.0 sigma (read, ff)                    model
-Drawn core (array and column slice)  38.28 by 95.31 um (3649 um2)
-===================================  =======================================  =========
+=====================================  =======================================  =========
+Parameter                              Value                                    Mark
+=====================================  =======================================  =========
+Organisation                           16 words of 16 bits, one port
+Supply                                 1.2 V nominal, 1.08 to 1.32 V
+Temperature                            0 to 85 C
+Clock                                  125 MHz (8 ns period)
+Read access, worst corner              2.41 ns at ss (limit 4.5 ns)             extracted
+Supply power, tt, 125 MHz              0.387 mW (limit 0.8 mW)                  extracted
+Standby leakage, ff, 1.32 V, 85 C      3.94 nA a bit (limit 4 nA)               extracted
+Smallest margin in sigma               12.0 sigma (read, ff)                    model
+Drawn core (array, row and column      57.94 by 95.31 um (5522 um2)
+slices)
+=====================================  =======================================  =========
 
-The array and the column slice below it are drawn. The row circuits, the control, the sense timer
-and the input latches are simulated on the schematic with an estimated wire load of 0.1 fF/um.
+The array, the column slice below it and the row slice to its left are drawn. The control, the
+sense timer and the input latches are simulated on the schematic with an estimated wire load of
+0.1 fF/um.
 
 Pins
 ----
@@ -98,36 +95,44 @@ The checkerboard bench drives each input to its cycle's value only inside that w
 opposite value outside it, so the two figures hold at every corner. The model checks both at
 every edge and makes Q unknown when one is violated.
 
-=========================================  ======  ======  ======  ======  ======  =========
-Figure                                     tt      ss      ff      sf      fs      Mark
-=========================================  ======  ======  ======  ======  ======  =========
-Setup time (ns)                            0.5     0.5     0.5     0.5     0.5     extracted
-Hold time (ns)                             0.5     0.5     0.5     0.5     0.5     extracted
-Read access, checkerboard, rippled (ns)    1.519   2.396   1.101   2.006   1.958   extracted
-Read access, quiet supply (ns)             1.397   2.217   1.033   1.832   1.786   extracted
-Read access, timed model (ns)              1.446   2.307   1.066   1.896   1.839   model
-Clock edge to wordline, slowest (ns)       0.547   0.883   0.394   0.704   0.707   extracted
-Wordline to SAE, shortest window (ps)      190     304     146     252     249     extracted
-Wordline off to precharge on (ps)          220     351     150     266     278     extracted
-Precharge off to write enable (ps)         128     204     90      162     161     extracted
-=========================================  ======  ======  ======  ======  ======  =========
+============================================  ======  ======  ======  ======  ======  =========
+Figure                                        tt      ss      ff      sf      fs      Mark
+============================================  ======  ======  ======  ======  ======  =========
+Setup time (ns)                               0.5     0.5     0.5     0.5     0.5     extracted
+Hold time (ns)                                0.5     0.5     0.5     0.5     0.5     extracted
+Read access, checkerboard, rippled (ns)       1.527   2.405   1.106   2.016   1.968   extracted
+Read access, quiet supply (ns)                1.404   2.221   1.038   1.840   1.794   extracted
+Read access, timed model (ns)                 1.444   2.299   1.066   1.894   1.840   model
+Clock edge to wordline, slowest (ns)          0.491   0.880   0.350   0.651   0.657   extracted
+Wordline to SAE, shortest window (ps)         239     367     185     309     308     extracted
+Wordline off to precharge on (ps)             185     299     126     221     236     extracted
+Precharge off to write enable (ps)            128     204     89      163     161     extracted
+Precharge off to the first wordline (ps)      108     176     77      144     140     extracted
+Highest unselected wordline (% of supply)     0.94    0.98    1.07    1.07    0.79    extracted
+============================================  ======  ======  ======  ======  ======  =========
 
 The corners are tt (1.2 V, 27 C), ss (1.08 V, 0 C), ff (1.32 V, 85 C), sf and fs (1.08 V, 85 C).
 Access is taken from the clock's edge at half supply to the last Q that crosses half supply. The
 checkerboard row reads rows 0 and 15 six times on a supply with 100 mV of ripple at 250 MHz
 through 2 ohms, and its slowest read is given. The quiet read is the model bench's four-cycle read
-on transistors, and the model is within 4.1% of it at every corner (row model_agreement, at most
-15%). The clock edge to the wordline's 50% point exceeds the architecture's 0.70 ns budget at ss,
-sf and fs, which its stretch row prints, while the access stays within its 4.5 ns limit and its
-3.5 ns stretch row. Precharge counts as on once PCH_B is below 90% of the supply and as off above
-it, and the write drivers as on once WDE is above 10%.
+on transistors, and the model is within 3.5% of it at every corner (row model_agreement,
+at most 15%). Precharge counts as on once PCH_B is below 90% of the supply and as off above it,
+the write drivers as on once WDE is above 10%, and a wordline as on above 10%. Every wordline of
+the array is watched in every cycle from 0.2 ns before its edge, and an unselected one never rises
+above 1.1% of the supply.
 
-With the column blocks on the schematic and 2 fF of estimated wire on each bitline (``signoff run
-signoff/badlane.toml`` on commit be8ce1e), the access was 5.6 to 6.5% shorter: 1.435, 2.250,
-1.043, 1.896 and 1.842 ns on the checkerboard, and 1.312, 2.076, 0.978, 1.717 and 1.672 ns on
-the quiet read, at tt, ss, ff, sf and fs. The drawn amplifier resolves more slowly than its
-schematic, 328 against 302 ps at tt in its own bench, and each odd column's BL and BLB carry
-3.17 and 3.56 fF of Metal3 where they cross the even column's amplifier.
+The clock edge to the wordline's 50% point meets the architecture's 0.70 ns budget at tt, ff, sf
+and fs, and misses it at ss (stretch row wordline_delay). The checkerboard moves every input 0.5 ns
+before the edge, and at ss the decoder's time from that address adds to the clock's: over the
+pattern's ten cycles the wordline reaches half supply 0.635 to 0.880 ns after the edge, the slowest
+being row 15 in the write with RE and WE both high (read from the sign-off run's saved waveforms).
+The decoder's own row (signoff/row_decoder.toml) asks it to settle before WLEN rises and is missed
+at ss, where it takes 0.589 ns against 0.46 ns.
+
+With the row slice on the schematic, the split bench's nominal split at tt was 313.0 mV against
+298.2 mV with it extracted (4.7% more), and the decoder on the schematic gave 333.4 mV with the
+drivers extracted (``signoff sim`` of the split bench at tt with the row cells' layout keys taken
+out). No other figure was rerun with the row slice on the schematic.
 
 Power and leakage
 -----------------
@@ -135,16 +140,18 @@ Power and leakage
 =====================================================  ======  ======  ======  ======  ======  =========
 Figure                                                 tt      ss      ff      sf      fs      Mark
 =====================================================  ======  ======  ======  ======  ======  =========
-Supply power, reads and writes alternating (mW)        0.374                                   extracted
-Standby leakage, whole macro (nA a bit)                                3.80                    extracted
-Standby leakage, sum of the blocks (nA a bit)          0.074   0.005   3.73    0.681   0.822   model
+Supply power, reads and writes alternating (mW)        0.387                                   extracted
+Standby leakage, whole macro (nA a bit)                                3.94                    extracted
+Standby leakage, sum of the blocks (nA a bit)          0.073   0.005   3.87    0.735   0.821   model
 =====================================================  ======  ======  ======  ======  ======  =========
 
 Supply power and leakage are specified at tt and at ff only. The leakage bench holds a pattern
 with the clock low and averages the supply current over 20 ns of transient. At ff it splits into
-279 nA for the cells, 292 nA for the columns and 401 nA for the rows and control. The model adds
+279 nA for the cells, 292 nA for the columns and 436 nA for the rows and control. The model adds
 the standby currents of one cell, one column and the periphery, each measured on its own supply.
-On the schematic column blocks (be8ce1e) the power was 0.359 mW, 4% lower.
+The drawn decoder's faster line drivers and address inverters raised the rows' part from 401 nA,
+and leave the macro 0.06 nA a bit under its limit (doc/failures.rst, Previous row pulsed by a late
+address).
 
 Margins
 -------
@@ -158,19 +165,26 @@ Read SNM, nominal (mV)                      231.1   252.7   177.2   222.6   173.
 Read SNM, least of 30 (mV)                  193.6   218.2   137.7   186.5   138.4   schematic
 Write margin, nominal (mV)                  439.6   316.0   576.7   351.0   439.6   schematic
 Write margin, least of 30 (mV)              392.1   266.8   531.7   302.7   392.1   schematic
-Bitline split at SAE, least of 30 (mV)      228.3   180.7   284.2   187.2   232.5   extracted
-Bitline split, checkerboard, least (mV)     244.9   221.8   285.1   202.9   252.1   extracted
-Sense offset, sigma of 30 (mV)              6.42    5.83    7.57    6.30    6.63    extracted
+Bitline split at SAE, least of 30 (mV)      267.2   204.6   332.3   211.2   266.8   extracted
+Bitline split, checkerboard, least (mV)     292.3   247.5   330.2   224.1   279.1   extracted
+Sense offset, sigma of 30 (mV)              4.54    3.96    5.58    4.48    4.82    extracted
+Sense offset, mean of 30 (mV)               -0.53   -1.80   1.59    -0.52   -0.36   extracted
+Systematic offset, no mismatch (mV)         -0.09   -0.95   1.34                    extracted
+Regeneration time constant (ps)             87.8    138.9   74.3                    extracted
 Read margin (sigma)                         15.9    17.4    12.0    15.3    12.1    model
 Write margin (sigma)                        20.8    14.4    28.0    16.5    21.0    model
-Sense margin (sigma)                        18.6    14.0    22.9    15.7    17.6    model
+Sense margin (sigma)                        19.3    14.2    24.1    16.1    18.1    model
 ==========================================  ======  ======  ======  ======  ======  =========
 
 The limits are 90 mV for the least read SNM, 150 mV for the write margin, 80 mV for the least
 split (120 mV for the checkerboard at sf), 12 mV for the offset sigma, and 5 sigma for each margin
 of the model. The write margin is the smaller of a write of 0 (BL ramped) and a write of 1 (BLB
 ramped) on the same mismatch draw, so its least of 30 covers both values. The split's bench reads
-column 0 with the heavier line of an odd column. A margin in sigma is the nominal margin over its
+column 0 with the heavier line of an odd column. The offset is bisected to 0.02 mV on the drawn
+line: the extracted array's line capacitance and the extracted precharge and write driver, whose
+comb balances BLB against BL. The systematic offset and the regeneration time constant come from
+signoff/sense_amp.toml, which runs at tt, ss and ff only; the time constant is fitted to each
+bisection step's resolve time against the log of its distance from the trip point. A margin in sigma is the nominal margin over its
 sigma, which the model bench takes from the sensitivity of the margin to every mismatch term of
 every device at the corner. The model's read and write sigmas lie within 40% of the sampled ones
 at every corner, which the sign-off run's goals check, and the five goals of one figure share one
@@ -181,26 +195,46 @@ Drawn blocks
 ------------
 
 Each drawn block has its own configuration of kind analog, with DRC, LVS, extraction and a row on
-the block alone at tt, ss and ff. Every one ended SIGNOFF PASS in the sign-off run but the core,
-which ended SIGNOFF OPEN on its slice load.
+the block alone at tt, ss and ff. Every one ended SIGNOFF PASS in the sign-off run but the row
+decoder, which ended SIGNOFF OPEN on its delay at ss.
 
 ==================  ===============  ================================================  ======================
 Block               Size (um)        Row of its own                                    Worst of tt, ss, ff
 ==================  ===============  ================================================  ======================
 array               38.28 by 55.32   bitline capacitance, at most 25 fF                20.69 fF at ss
-precharge           2.06 by 2.25     BL and BLB apart after the low phase, at most     0.006 mV
-                                     10 mV
-write driver        2.06 by 3.54     BL below 10% after WDE, at most 1 ns              0.310 ns
-sense amplifier     4.12 by 17.10    systematic offset, at most 1.5 mV                 -0.17 mV
-core                38.28 by 95.31   column circuits and slice wire on a bitline, at   27.4 fF (missed)
+precharge           2.06 by 2.25     BL and BLB apart 3.24 ns after PCH_B falls, at    0.007 mV at ff
+                                     most 10 mV
+write driver        2.06 by 3.54     BL below 10% after WDE, at most 1 ns              0.313 ns at ss
+sense amplifier     4.12 by 17.10    systematic offset on the drawn line, at most      +1.34 mV at ff
+                                     1.5 mV
+wordline driver     6.91 by 2.82     ROW_B to WL at 50%, into the extracted            0.262 ns at ss
+                                     wordline, at most 0.30 ns
+row decoder         19.66 by 54.80   every address bit to its row line, at most        0.589 ns at ss (missed)
+                                     0.46 ns
+core                57.94 by 95.31   column circuits and slice wire on a bitline, at   19.37 fF at ff
                                      most 20 fF
+core                                 even amplifier's offset with the odd column       +1.49 mV at ff
+                                     reading, at most 1.5 mV
 ==================  ===============  ================================================  ======================
 
-The column slice is 39.99 um high against a budget of 40 um. The core's slice load misses its
-budget: the blocks on the schematic already put 21.05 fF on a line in the same measurement, most
-of it the amplifier's input pair (doc/failures.rst, Slice load over its budget), and the split
-rows above judge the load it stands for. The extracted amplifier's offset sigma is 5.83 to 7.57 mV
-over the five corners, within the 9 mV aim of the architecture.
+The column slice is 39.99 um high against a budget of 40 um, and the row slice 19.66 um wide
+against 20 um. The decoder's cell spans the whole slice, its gates in the 12.75 um beside the
+drivers and its supply tracks over them. The precharge's row samples at the macro's low phase at ss (3.24 ns from PCH_B
+falling to its next rise, from a transient of the control on 16 precharge cells and 22 latches run
+while the bench was set up) on the drawn line: the extracted array with the extracted write driver
+and sense amplifier on each line. The core's LVS shows every wordline driver on its own wordline,
+and the planted slip row_slice_uniform_pitch (drivers 8 to 15 at the uniform pitch) is caught
+there. The drawn lines of a column are balanced within 0.1 fF in the core's extraction (even
+column 20.68 and 20.68 fF of wire, odd column 27.12 and 27.05 fF), because the amplifier's
+kickback turns a difference between them into offset at about 4.6 mV a femtofarad. The even
+amplifier's offset on the core is taken with the odd column beside it reading BL low (columns 6
+and 7) and BLB low (columns 10 and 11), and the worse is given.
+
+Each matched pair of the amplifier is drawn as mirror images about the cell's centre line,
+sharing a source, with a poly dummy at each edge. That cancels gradients and the random terms of
+the kit's mismatch model. It does not cover effects that depend on the direction of the current
+through a device, such as source and drain asymmetry, nor the single substrate tie in the cell's
+top corner, and no run here models them.
 
 Self-test
 ---------
@@ -227,6 +261,9 @@ Plots
 
 .. image:: column_slice_layout.png
 
+.. image:: row_slice_layout.png
+
 The corner, butterfly and distribution plots are drawn from the sign-off run's folder by
-doc/plots.py (``make plots RUN=build/signoff/badlane``), and layout/plot.py draws the core, the
-column slice, the array and the bitcell from the built GDS (``make pictures``).
+doc/plots.py (``make plots RUN=build/signoff/badlane``) from the CI run of commit 86faa4f, and
+layout/plot.py draws the core, the column slice, the row slice, a wordline driver, the array and
+the bitcell from the built GDS (``make pictures``).

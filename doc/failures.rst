@@ -453,8 +453,9 @@ turn, and the capacitance is the charge through the source over the step. It pri
 unless every amplifier's drains and outputs are within 1% of the supply, every tail above the
 supply less 0.1 V, and every latch and cell at its rails, before the first step and at the end.
 On the schematic it gives 9.13 fF at tt, the architecture's 9.1 fF. The transient first took 10 to
-14 CPU-minutes a corner with steps 1.5 ns apart and was cut to steps 0.8 ns apart after a 1 ns
-settle. The array's bitline_cap bench, the leakage bench, the equaliser's bench, the offset bench
+14 CPU-minutes a corner, and took 3.4 CPU-minutes for its three corners in CI once its steps were
+packed and solved with KLU (CI's CPU time with the drawn row slice, below). The drawn slice then
+gave 17.2 to 17.3 fF, and 19.26 to 19.37 fF once the write driver carried the balance comb below. The array's bitline_cap bench, the leakage bench, the equaliser's bench, the offset bench
 and the crossing's offset bench now check the state they assume in the same way. bitline_cap moved
 from 20.43 to 20.55 fF at tt once its cells sat at their rails.
 
@@ -550,3 +551,40 @@ wordline's via, so the wordline's Metal1 runs straight from that drain to the ed
 stopped short of the array's at the left edge, and the output stage's left a gap at the VDD
 boundary. An address inverter PMOS of 0.80 um put its implant 0.26 um from the row edge, where the
 next row's line driver implant ran to the edge (pSD.b, 0.31 um); it is drawn at 1.0 um.
+
+CI's CPU time with the drawn row slice
+--------------------------------------
+
+The extracted row slice made every run that holds it slower. On one run each at tt, with other
+runs sharing the machine, the split bench took 40.5 s on the committed design and 44.3 s with the
+row slice extracted, and with the decoder and the read row's driver on the schematic instead it
+took 25.6 s. The new rows added the slice load (10 to 14 CPU-minutes a corner as first written)
+and the crossing's offset (about 4.5 CPU-minutes a corner). These changes were made, each with the
+same figures to the last printed digit unless said:
+
+1. The split bench places only the read row's wordline driver and holds the other rows' wordlines
+   at VSS: 35.3 s against 44.3 s at tt, 298.21 against 298.24 mV. The model bench's column deck
+   follows it.
+2. The split bench stops 1.4 ns after the read's edge instead of 1.8 ns, 0.23 ns after the slowest
+   sample's SAE, because nothing after SAE is measured.
+3. The slice load deck steps each line of the core together with the same line of the bare array,
+   which is a separate circuit, and solves with KLU without the direct solve: 47 s at tt against
+   minutes, 19.305 fF both ways.
+4. The equaliser's, the write driver's and the wordline driver's benches solve with KLU: 22.8
+   against 35.6 s, 11.5 against 18.5 s and 26.1 against 33.2 s at ss.
+
+A maximum time step of 50 ps in the whole-macro decks, in place of the 10 ps that the print step
+sets, took the checkerboard from 831 to 605 s at tt and from 880 to 610 s at ss, but it moved the
+split by 0.58% at tt and 0.84% at ss, the wordline-to-precharge window by 0.57% and the window from
+SAE to the wordline by 0.77% at ss. A step of 25 ps at tt gave the same figures as 50 ps. Figures
+must stay within 0.5% for such a change to be adopted, so the decks keep their step. KLU gave the
+split bench nothing (19.6 against 20.2 s at ss).
+
+The CI run of commit 86faa4f on a clean clone still took 60 minutes on 8 cores, and its table
+added up to 308.7 CPU-minutes, against 45 minutes and 200 CPU-minutes. The split bench took 82.6
+CPU-minutes over its 155 runs, the checkerboard 76.4 over its five corners (about 15 minutes
+each), the model bench 58.7, the offset bench and the planted pair fault 19.4 and 20.5, and the
+crossing's offset row 14.7. Both budgets are missed, and the cause named above is the part of the
+increase that was measured. The extracted decoder's share of the split bench's time was not
+explained: it has 152 devices against 112 on the schematic and no floating net, and its run
+still took about a third longer.

@@ -208,33 +208,50 @@ is spice/sense_amp.sp without XCD1 and XCD2, schematic). The input pair is at L 
 its 2 nm length spread stays at 0.7%. A MIM capacitor was chosen over a MOS capacitor because a
 MOS capacitor of the same value draws gate current in standby.
 
-The sense_offset bench precharges both bitlines, each loaded with 37 fF, to levels that differ by
-the input, lets them float from 0.3 ns and fires SAE through a kit buffer loaded so that it rises
-as the sense timer drives it in the macro. It bisects the input over plus and minus 80 mV in 11
-runs, to within 0.3 mV. The sigma, mean and range of 30 fixed-seed samples below come from
-``signoff sim signoff/badlane.toml sense_offset --corner tt --samples 30 -j 3 --out
-build/work/sense/offset30_tt``, run once for each corner with its own folder. The resolve time
-(SAE to the falling StrongARM output) and the time from SAE to Q are nominal, with an 80 mV
-input, from the same command with ``--samples 0``. The estimate is the root sum of squares of
-the one-sigma terms further down. Every figure in the table is schematic.
+The sense_offset bench precharges both bitlines to levels that differ by the input, lets them float
+from 0.3 ns and fires SAE through a kit buffer loaded so that it rises as the sense timer drives
+it in the macro. Each line carries the drawn line outside the amplifier: the extracted array's
+line capacitance (20.43 fF on BL and 18.05 fF on BLB, its lightest corner) and the extracted
+precharge and write driver, whose comb of wire on BLB balances the two lines. It bisects the
+input over plus and minus 80 mV to within 0.02 mV, and a step that is still unresolved 1 ns
+before the end of its 5.2 ns window is taken as the trip point. The sigma, mean and range of 30
+fixed-seed samples below come from the sense_offset row of the CI run of commit 86faa4f, on the
+extracted amplifier.
 
-======  ============  ==========  ===============  ========  =========  =======  ========
-Corner  Sigma of 30   Mean of 30  Range of 30      Estimate  Explained  Resolve  SAE to Q
-        samples (mV)  (mV)        (mV)             (mV)                 (ps)     (ps)
-======  ============  ==========  ===============  ========  =========  =======  ========
-tt      6.60          -1.49       -15.85 to 9.48   6.55      99%        302      676
-ss      5.98          -1.34       -13.97 to 9.80   5.84      98%        504      1079
-ff      7.95          -1.48       -18.36 to 10.42  7.87      99%        217      505
-sf      6.45          -1.35       -15.23 to 9.48   6.35      99%        418      887
-fs      6.84          -1.51       -16.48 to 9.17   6.76      99%        355      843
-======  ============  ==========  ===============  ========  =========  =======  ========
+======  ============  ==========  ===============
+Corner  Sigma of 30   Mean of 30  Range of 30
+        samples (mV)  (mV)        (mV)
+======  ============  ==========  ===============
+tt      4.54          -0.53       -9.17 to 11.28
+ss      3.96          -1.80       -9.83 to 8.96
+ff      5.58          1.59        -9.19 to 14.62
+sf      4.48          -0.52       -9.11 to 11.14
+fs      4.82          -0.36       -9.54 to 11.94
+======  ============  ==========  ===============
 
-The 9 mV aim is met at every corner, and the worst corner is ff with 7.95 mV. The terms explain
-98% to 99% of the sampled sigma at the five corners, well inside the spread of about 13% of a
-sigma taken from 30 samples. The sum of single-term moves therefore accounts for the sampled
-offset. The mean of the 30 samples lies 1.3 to 1.5 mV below the nominal offset of 0 mV at every
-corner, within 1.3 times its own standard error of 1.2 mV, and the same seeds are drawn at every
-corner.
+The 9 mV aim is met at every corner, and the worst corner is ff with 5.58 mV. The sigma is lower
+than on the earlier bench, which loaded each line with 37 fF: the drawn line is lighter (31 fF on
+an even column), and its kickback, which the balance makes common to both lines, no longer adds a
+differential part. The mean lies within 1.8 mV of zero, within about 2.5 times its own standard
+error, and the systematic offset without mismatch is given in the datasheet. The single-term
+estimate below was made on the earlier bench, with 37 fF a line, and was not rerun on the drawn
+line:
+
+======  ============  ========  =========  =======  ========
+Corner  Sigma of 30,  Estimate  Explained  Resolve  SAE to Q
+        37 fF (mV)    (mV)                 (ps)     (ps)
+======  ============  ========  =========  =======  ========
+tt      6.60          6.55      99%        302      676
+ss      5.98          5.84      98%        504      1079
+ff      7.95          7.87      99%        217      505
+sf      6.45          6.35      99%        418      887
+fs      6.84          6.76      99%        355      843
+======  ============  ========  =========  =======  ========
+
+On that bench the terms explained 98% to 99% of the sampled sigma at the five corners, well inside
+the spread of about 13% of a sigma taken from 30 samples, and the same seeds are drawn at every
+corner. The resolve time (SAE to the falling StrongARM output) and the time from SAE to Q are
+nominal, with an 80 mV input, on the schematic.
 
 benches/offset_terms.py finds the terms. It runs the same bench on nominal models, with the
 bisection extended to 19 runs, which resolves the offset to 1.2 uV, and with each run taken on
@@ -330,39 +347,40 @@ spread between the timer and the row path over the corners. Four stages met both
 estimate, and six were needed once the array was drawn (Drawn array loads far above the wire
 estimate, in the design failures).
 
-The figures below come from the CI run of commit 0027283 (``signoff run signoff/badlane.toml``),
-whose checkerboard and bitline_split runs stay in build/signoff/badlane/spec/. The checkerboard
-simulates the extracted array with every other block on the schematic. The bitline_split bench is
-a reduced macro on the schematic, with the drawn array's wire as capacitors, and it places the
-part of the wire that lies between BL and BLB between the two lines.
+The window spread below comes from the CI run of commit 0027283, whose checkerboard simulated
+the extracted array with every other block on the schematic. The window from the wordline's 50%
+point to SAE and the delay from the clock edge to that point were taken for each of the
+checkerboard's six reads from that run's waveforms, by a one-off script that is not kept. Scaled by
+the ratio of the row delay at ff to the row delay at the corner, the window of one read spread
+over the five corners by 9 to 26 ps, depending on the read, while the window at ff was 142 to
+164 ps on the same reads, so SAE stayed behind the wordline there by more than five times the
+spread.
 
-The window from the wordline's 50% point to SAE and the delay from the clock edge to that point
-were taken for each of the checkerboard's six reads from that run's waveforms, by a one-off script
-that is not kept. Scaled by the ratio of the row delay at ff to the row delay at the corner, the
-window of one read spreads over the five corners by 9 to 26 ps, depending on the read. The window
-at ff, the smallest, is 142 to 164 ps on the same reads, so SAE stays behind the wordline there by
-more than five times the spread. The checkerboard's own rows give, over all reads, the shortest
-window at each corner and the slowest row delay, which comes from a write cycle at every corner:
+The table comes from the CI run of commit 86faa4f, with the array, the column blocks and the row
+blocks extracted. The bitline_split bench is a reduced macro with the drawn blocks extracted and
+the drawn array's wire as capacitors, and it places the part of the wire that lies between BL and
+BLB between the two lines. The checkerboard's own rows give, over all reads, the shortest window
+at each corner and the slowest row delay:
 
 ======  ==============  ============  ============  =============  ===========
 Corner  Shortest        Slowest row   Checkerboard  Bench          Checkerboard
         window (ps)     delay (ps)    split (mV)    nominal (mV)   over bench
 ======  ==============  ============  ============  =============  ===========
-tt      184.1           550.4         255.5         268.8          0.951
-ss      295.1           885.9         232.3         225.5          1.030
-ff      142.0           396.1         297.8         324.5          0.918
-sf      245.1           707.6         213.5         228.5          0.934
-fs      240.7           711.4         261.7         273.9          0.956
+tt      238.9           491.5         292.3         298.2          0.980
+ss      367.1           880.2         247.5         240.7          1.028
+ff      184.5           350.0         330.2         359.3          0.919
+sf      309.2           651.3         224.1         242.2          0.926
+fs      308.3           657.1         279.1         299.0          0.933
 ======  ==============  ============  ============  =============  ===========
 
 The checkerboard column is the smallest split of its six reads on the rippled supply, over all 16
-columns, and it comes at sf to 213.5 mV against the 120 mV that the timer is set for there. The
+columns, and it comes at sf to 224.1 mV against the 120 mV that the timer is set for there. The
 last column is the split_agreement goal of each corner, which must lie between 0.9 and 1.1. The
 smallest split of each corner comes from the read that meets the ripple 3.5 ns after it steps
-down (see the ripple phase sweep), and the other reads lie 6% to 8% higher at tt. The row delay
-at ss and at sf and fs is above the 700 ps that the architecture gives the clock buffer, WLEN,
-row gate and driver, and the wordline_delay stretch row prints it. Read access stays inside its
-limit and its stretch row.
+down (see the ripple phase sweep). The row delay at ss is above the 700 ps that the architecture
+gives the clock buffer, WLEN, row gate and driver, because the decoder's time from an address that
+moves 0.5 ns before the edge adds to the clock's, and the wordline_delay stretch row prints it.
+Read access stays inside its limit and its stretch row.
 
 The margin of a column compares the 30-sample split of the bitline_split bench with the sense
 offset of the same run:
@@ -371,15 +389,15 @@ offset of the same run:
 Corner  Mean   Sigma  Min    Offset sigma  Margin  Mean less
                                                    3.4 sigma
 ======  =====  =====  =====  ============  ======  ===========
-tt      274.3  16.3   233.8  6.60          15.6    219.1
-ss      233.0  19.6   184.2  5.98          11.4    166.5
-ff      328.6  14.4   294.8  7.95          20.0    279.8
-sf      234.3  16.4   193.7  6.45          13.3    178.6
-fs      279.9  17.1   237.2  6.84          15.2    221.7
+tt      300.4   15.7  267.2  4.54          18.3    246.9
+ss      244.2   18.3  204.6  3.96          13.1    182.1
+ff      360.1   14.0  332.3  5.58          23.9    312.6
+sf      244.5   15.3  211.2  4.48          15.3    192.4
+fs      301.4   16.7  266.8  4.82          17.3    244.6
 ======  =====  =====  =====  ============  ======  ===========
 
 All figures are in mV but the margin, which is in sigma: the mean split over the root sum of
-squares of the split sigma and the offset sigma. The smallest margin is 11.4 sigma at ss, against
-the 5 sigma aim, and there the split less 3.4 of its sigma is 166.5 mV, against 80 mV. The split's
-sigma is 4.4% to 8.4% of its mean at the five corners, where the four-stage timer on the wire
+squares of the split sigma and the offset sigma. The smallest margin is 13.1 sigma at ss, against
+the 5 sigma aim, and there the split less 3.4 of its sigma is 182.1 mV, against 80 mV. The split's
+sigma is 3.9% to 7.5% of its mean at the five corners, where the four-stage timer on the wire
 estimate gave 10% to 17% (the first sign-off run of the whole macro, commit a879801).

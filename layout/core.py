@@ -68,12 +68,12 @@ def pair_left(pair):
     return (2 * pair + 1) * array_layout.WIDTH
 
 
-def read_blocks(layout):
-    """Each block's top cell, read from its GDS into one layout."""
+def read_blocks(layout, names=BLOCKS):
+    """Each named block's top cell, read from its GDS into one layout."""
     options = db.LoadLayoutOptions()
     options.cell_conflict_resolution = db.LoadLayoutOptions.RenameCell
     cells = {}
-    for name in BLOCKS:
+    for name in names:
         path = os.path.join(GDS, f"{name}.gds")
         if not os.path.exists(path):
             raise FileNotFoundError(f"there is no {path}; draw the block first")
@@ -254,30 +254,11 @@ def join_rows(top, layout, amp):
             max(levels) + PAD / 2)
 
 
-def read_row_blocks(layout):
-    """The row slice's two cells, read from their GDS files."""
-    options = db.LoadLayoutOptions()
-    options.cell_conflict_resolution = db.LoadLayoutOptions.RenameCell
-    cells = {}
-    for name in ROW_BLOCKS:
-        path = os.path.join(GDS, f"{name}.gds")
-        if not os.path.exists(path):
-            raise FileNotFoundError(f"there is no {path}; draw the block first")
-        before = {cell.cell_index() for cell in layout.each_cell()}
-        layout.read(path, options)
-        tops = [cell for cell in layout.each_cell()
-                if cell.cell_index() not in before and cell.is_top()]
-        if len(tops) != 1 or tops[0].name != name:
-            raise ValueError(f"{path} must hold one top cell named {name}")
-        cells[name] = tops[0]
-    return cells
-
-
 def place_row_slice(top, layout):
     """Place the decoder and one driver a row left of the array, each driver at its own row's
     position, so that its output meets that row's joined wordline bands at the array's edge and
     the tie row between rows 7 and 8 stays clear."""
-    cells = read_row_blocks(layout)
+    cells = read_blocks(layout, ROW_BLOCKS)
     edge = -array_layout.WELL_OVERHANG
     decoder = place(top, cells["row_decoder"], 0.0, edge - row_decoder.SLICE_WIDTH, 0.0)
     driver_x = edge - wordline_driver.WIDTH

@@ -34,56 +34,59 @@ to VNW at VDD.
 ## Results
 
 The datasheet (doc/datasheet.rst) gives every figure at every corner. The table below follows it,
-with the value at tt and the worst corner. The figures come from `make signoff` on commit a22a46f,
-which runs `signoff run` on every configuration in signoff/ (reports in
+with the value at tt and the worst corner. The figures come from the CI run of commit 86faa4f on a
+clean clone, which runs `signoff run` on every configuration in signoff/ (reports in
 build/signoff/NAME/report.json, corner tables in build/signoff/NAME/spec/). Mismatch rows take 30
 fixed-seed samples at each corner. The netlist column says what was simulated. "extracted" means
-the drawn array and the drawn precharge, write driver and sense amplifier of every column, each
-extracted from its layout, with the row circuits, control, timer and latches on the schematic;
-the sign-off command prints these rows as met on the schematic, because those are not drawn yet.
-"schematic" means transistor netlists alone, and "model" the timed SystemVerilog model with
-parameters that its bench measured at the same corner. The drawn wiring is typical at every
-corner.
+the drawn array, the drawn precharge, write driver and sense amplifier of every column and the
+drawn row decoder and wordline drivers, each extracted from its layout, with the control, timer
+and latches on the schematic; the sign-off command prints these rows as met on the schematic,
+because those are not drawn yet. "schematic" means transistor netlists alone, and "model" the
+timed SystemVerilog model with parameters that its bench measured at the same corner. The drawn
+wiring is typical at every corner.
 
 | figure | limit | tt | worst | netlist | bench |
 |---|---|---|---|---|---|
-| read access, clock edge to last Q (ns) | at most 4.5, stretch 3.5 | 1.52 | 2.40 at ss | extracted | checkerboard |
+| read access, clock edge to last Q (ns) | at most 4.5, stretch 3.5 | 1.53 | 2.41 at ss | extracted | checkerboard |
 | bit errors, checkerboard on the rippled supply, every row read twice | 0 | 0 | 0 at every corner | extracted | checkerboard |
-| model access against a four-cycle read on transistors (%) | at most 15 | 3.5 | 4.0 at ss | model, extracted | model |
-| bitline split at SAE, smallest of the pattern (mV) | at least 120 at sf | 244.9 | 202.9 at sf | extracted | checkerboard |
-| checkerboard split over the bench's nominal | 0.9 to 1.1 | 0.951 | 0.924 at ff | extracted | checkerboard, bitline_split |
-| SAE after the wordline's 50% point, shortest window (ps) | at least 0 | 190 | 146 at ff | extracted | checkerboard |
-| wordline below 10% before precharge turns on, PCH_B below 90% (ps) | at least 0 | 220 | 150 at ff | extracted | checkerboard |
-| precharge off, PCH_B above 90%, before WDE reaches 10% (ps) | at least 0 | 128 | 90 at ff | extracted | checkerboard |
-| clock edge to the wordline's 50% point, slowest row (ps) | stretch, at most 700 | 547 | 883 at ss, missed at ss, sf and fs | extracted | checkerboard |
-| supply power, 125 MHz, reads and writes alternating (mW) | at most 0.8 | 0.374 | tt only | extracted | power |
-| standby leakage at ff, 1.32 V, 85 C (nA a bit) | at most 4 | ff only | 3.80 at ff | extracted | leakage |
+| model access against a four-cycle read on transistors (%) | at most 15 | 2.8 | 3.5 at ss | model, extracted | model |
+| bitline split at SAE, smallest of the pattern (mV) | at least 120 at sf | 292.3 | 224.1 at sf | extracted | checkerboard |
+| checkerboard split over the bench's nominal | 0.9 to 1.1 | 0.980 | 0.919 at ff | extracted | checkerboard, bitline_split |
+| SAE after the wordline's 50% point, shortest window (ps) | at least 0 | 239 | 185 at ff | extracted | checkerboard |
+| wordline below 10% before precharge turns on, PCH_B below 90% (ps) | at least 0 | 185 | 126 at ff | extracted | checkerboard |
+| precharge off, PCH_B above 90%, before WDE reaches 10% (ps) | at least 0 | 128 | 89 at ff | extracted | checkerboard |
+| precharge off before the first wordline reaches 10% (ps) | own row, at least 0 | 108 | 77 at ff | extracted | checkerboard |
+| highest unselected wordline (% of the supply) | own row, at most 10 | 0.94 | 1.07 at sf | extracted | checkerboard |
+| clock edge to the wordline's 50% point, slowest row (ps) | stretch, at most 700 | 491 | 880 at ss, missed at ss | extracted | checkerboard |
+| supply power, 125 MHz, reads and writes alternating (mW) | at most 0.8 | 0.387 | tt only | extracted | power |
+| standby leakage at ff, 1.32 V, 85 C (nA a bit) | at most 4 | ff only | 3.94 at ff | extracted | leakage |
 | read static noise margin, least of 30 samples (mV) | at least 90 | 193.6 | 137.7 at ff | schematic | read_snm |
 | write margin, nominal (mV) | at least 150 | 440 | 316 at ss | schematic | write_margin |
 | write margin, least of 30 samples, writes of 0 and 1 (mV) | at least 150 | 392.1 | 266.8 at ss | schematic | write_margin |
-| bitline split at SAE, least of 30 samples (mV) | at least 80 | 228.3 | 180.7 at ss | extracted | bitline_split |
-| sense offset sigma, 30 samples (mV) | at most 12 | 6.42 | 7.57 at ff | extracted | sense_offset |
-| read, write and sense margins (sigma) | stretch, at least 5; own rows 5.33, 5.33, 4.5 | 15.9, 20.8, 18.6 | 12.0 read at ff, 14.4 write at ss, 14.0 sense at ss | model | model |
-| model leakage at ff (nA a bit) | own row, at most 4 | ff only | 3.73 at ff | model | model_margins |
+| bitline split at SAE, least of 30 samples (mV) | at least 80 | 267.2 | 204.6 at ss | extracted | bitline_split |
+| sense offset sigma, 30 samples (mV) | at most 12 | 4.54 | 5.58 at ff | extracted | sense_offset |
+| read, write and sense margins (sigma) | stretch, at least 5; own rows 5.33, 5.33, 4.5 | 15.9, 20.8, 19.3 | 12.0 read at ff, 14.4 write at ss, 14.2 sense at ss | model | model |
+| model leakage at ff (nA a bit) | own row, at most 4 | ff only | 3.87 at ff | model | model_margins |
 | model sigma over the 30-sample sigma, read lobes and write | 0.6 to 1.4 | 0.87, 1.10, 0.99 | 0.86 (read, q low, ff) to 1.16 (read, q high, ss) | model | model, read_snm, write_margin |
-| bitline capacitance of the array (fF) | at most 25 | 20.43 | 20.69 at ss | extracted array alone | bitline_cap (array.toml) |
-| precharge: BL and BLB apart at the end of the low phase (mV) | at most 10 | 0.000 | 0.006 at ff | extracted | precharge_equalise (precharge.toml) |
-| write driver: WDE to BL below 10% (ns) | at most 1 | 0.197 | 0.310 at ss | extracted | write_pulldown (write_driver.toml) |
-| sense amplifier: systematic offset (mV) | at most 1.5 in magnitude | -0.17 | -0.17 at every corner | extracted | sense_offset (sense_amp.toml) |
-| column slice: circuits and wire on a bitline (fF) | own budget, at most 20 | 24.8 | 27.4 at ff, missed | extracted core | slice_load (core.toml) |
+| bitline capacitance of the array (fF) | at most 25 | 20.55 | 20.69 at ss | extracted array alone | bitline_cap (array.toml) |
+| precharge: BL and BLB apart at the end of the macro's low phase at ss (mV) | at most 10 | 0.000 | 0.007 at ff | extracted | precharge_equalise (precharge.toml) |
+| write driver: WDE to BL below 10% (ns) | at most 1 | 0.199 | 0.313 at ss | extracted | write_pulldown (write_driver.toml) |
+| sense amplifier: systematic offset on the drawn line (mV) | at most 1.5 in magnitude | -0.09 | +1.34 at ff | extracted | sense_offset (sense_amp.toml) |
+| wordline driver: ROW_B to WL, 50% to 50% (ns) | own row, at most 0.30 | 0.173 | 0.262 at ss | extracted | wordline_rise (wordline_driver.toml) |
+| row decoder: address to row line, every bit moving (ns) | own row, at most 0.46 | 0.370 | 0.589 at ss, missed | extracted | decoder_delay (row_decoder.toml) |
+| column slice: circuits and wire on a bitline (fF) | own budget, at most 20 | 19.31 | 19.37 at ff | extracted core | slice_load (core.toml) |
+| even amplifier's offset on the core, odd column reading (mV) | own row, at most 1.5 in magnitude | -0.84 | +1.49 at ff | extracted core | crossing_offset (core.toml) |
 | column slice height (um) | own budget, at most 40 | 39.99 | | drawn core | core.toml |
 | self-test: runs that end wrong, unknown outputs in reset | 0, 0 | 0, 0 | no corner | model | bist |
 | self-test controller: setup and hold slack (ns), route violations | at least 0, 0 | 1.690, 0.106, 0 | slow and fast corners, 5% derate | sg13g2_stdcell, routed | bist_flow |
 
 The corners are tt (1.2 V, 27 C), ss (1.08 V, 0 C), ff (1.32 V, 85 C), sf and fs (1.08 V, 85 C).
-The configurations of the drawn blocks judge their own rows at tt, ss and ff only. The
-bitline_split and power benches were shortened after this run, which lowered the split bench's
-nominal by 0.5 to 0.7%, its least of 30 to 179.6 mV at ss, the power to 0.373 mW and the model's
-error to 4.00% at most (CI run of commit f1ad73a). With the column blocks on the schematic (commit
-be8ce1e) the access was 6% shorter, 2.25 ns at ss. The yield budget (doc/yield_budget.rst) compares
-the bitline split with the sense offset at each corner, doc/model.rst the model with the
-transistors, and doc/crossings.rst, doc/ripple_sweep.rst and doc/extended_run.rst hold the runs
-outside CI.
+The configurations of the drawn blocks judge their own rows at tt, ss and ff only. The decoder's
+row is missed at ss and stands in signoff/pending. With the row slice on the schematic the split
+bench's nominal at tt was 4.7% higher (doc/datasheet.rst, Timing). The yield budget
+(doc/yield_budget.rst) compares the bitline split with the sense offset at each corner,
+doc/model.rst the model with the transistors, and doc/crossings.rst, doc/ripple_sweep.rst and
+doc/extended_run.rst hold the runs outside CI, which were not rerun with the row slice drawn.
 
 ## Pins
 
@@ -117,13 +120,13 @@ listed in signoff/pending.
 | `make layout` | draws every block and the core into build/gds/ | seconds |
 | `make rules` | the project's own check of LU.b and the wide-metal spacing rules on every drawn GDS | seconds |
 | `make pictures` | the layout pictures in doc/ from the built GDS | seconds |
-| `make checkerboard` | the checkerboard pattern at tt (CORNER=ss for another), access time and bit errors; prints a line every two cycles | 10 to 12 minutes |
-| `make model CORNER=ss` | the model bench at one corner: block decks, the model in Icarus and a four-cycle read on transistors | 5 to 9 minutes |
+| `make checkerboard` | the checkerboard pattern at tt (CORNER=ss for another), access time and bit errors; prints a line every two cycles | 14 to 16 minutes |
+| `make model CORNER=ss` | the model bench at one corner: block decks, the model in Icarus and a four-cycle read on transistors | 10 to 12 minutes |
 | `make bist` | the self-test controller around the model, its planted memory faults and its reset test | seconds |
 | `make flow` | the self-test controller through the kit's OpenROAD flow, timed at the slow and fast corners | about 2 minutes |
 | `make plots RUN=build/signoff/badlane` | the datasheet's plots from a sign-off run's folder | seconds |
 | `make sim BENCH=read_snm CORNER=sf` | one bench at one corner while designing | 1 to 10 minutes |
-| `make test` | the unit tests, the rules, `signoff run` on each configuration in signoff/, the pending list and each bench's CPU time | about 40 minutes on 8 cores |
+| `make test` | the unit tests, the rules, `signoff run` on each configuration in signoff/, the pending list and each bench's CPU time | about 60 minutes on 8 cores |
 | `make crossings` | each block's shortest bench at the crossings of the ranges (doc/crossings.rst) | about 30 minutes on 4 cores |
 | `make wiring` | a write and its read at ss and sf with every extracted wire capacitance times 1.2 (doc/crossings.rst) | about 20 minutes on 2 cores |
 | `make ripple-sweep` | a write and its read at eight phases of the supply ripple, five corners (doc/ripple_sweep.rst) | about an hour on 4 cores |
@@ -148,7 +151,7 @@ own klayout.db script that writes build/gds/.
 | write driver, one column | layout/write_driver.py | 2.06 by 3.54 | signoff/write_driver.toml, BL pull-down time |
 | sense amplifier, one column | layout/sense_amp.py | 4.12 by 17.10 | signoff/sense_amp.toml, systematic offset on the drawn line |
 | wordline driver, one row | layout/wordline_driver.py | 6.91 by 2.82 | signoff/wordline_driver.toml, rise into the extracted wordline |
-| row decoder, predecoders and 16 row gates | layout/row_decoder.py | 12.75 wide, the array's height | signoff/row_decoder.toml, address to row line |
+| row decoder, predecoders and 16 row gates | layout/row_decoder.py | 19.66 by 54.80, the whole slice | signoff/row_decoder.toml, address to row line |
 | core: the array, 16 column slices and the row slice | layout/core.py | 57.94 by 95.31 | signoff/core.toml, DRC and LVS as one cell, slice load on a bitline, the even amplifier's offset with the odd column reading |
 
 layout/array.py places the bitcell 16 by 16 with mirroring, so that neighbours share contacts and
