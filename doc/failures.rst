@@ -588,3 +588,25 @@ crossing's offset row 14.7. Both budgets are missed, and the cause named above i
 increase that was measured. The extracted decoder's share of the split bench's time was not
 explained: it has 152 devices against 112 on the schematic and no floating net, and its run
 still took about a third longer.
+
+Wordline delay at ss
+--------------------
+
+The clock edge to the wordline's 50% point is budgeted at 0.70 ns at ss and read 883 ps on the
+committed design with the row circuits on the schematic. The row path was resized against the
+drawn wordline on a short deck of the kit's clock buffer, the control, the latches, the decoder,
+one driver and the extracted array at ss, which gave 775 ps before any change:
+
+1. The two inverter stages between the WLEN gate and the WLEN driver taken out, in the control and
+   in its replica of the row path: 665 ps. Precharge still turns off at least 176 ps at ss and
+   77 ps at ff before the first wordline reaches 10% (row precharge_off_before_wordline).
+2. As 1, with the WLEN driver at 4.0 and 1.6 um and the driver's middle stage at 1.2 and 2.4 um:
+   680 ps.
+3. As 1, with the middle stage at 1.2 and 2.4 um and the address inverters' NMOS at 0.30 um:
+   674 ps.
+
+The first was kept. On the whole macro (the CI run of commit 86faa4f) the stretch row reads 491,
+880, 350, 651 and 657 ps at tt, ss, ff, sf and fs, so it is met but at ss. There the checkerboard
+moves every input 0.5 ns before the edge, and the decoder's time from that address adds to the
+clock's: the ten cycles give 635 to 880 ps. The decoder's own row, which asks it to settle before
+WLEN rises, is missed at ss (Previous row pulsed by a late address).
