@@ -331,7 +331,7 @@ class CheckerboardTest(unittest.TestCase):
             self.assertAlmostEqual(figures["precharge_off_to_wl_ps"], 70, delta=5)
 
     def test_wordline_ahead_of_precharge(self):
-        print("checkerboard: a wordline at 10% before precharge is off gives a negative lead")
+        print("checkerboard: a wordline at 10% before precharge is off gives a negative window")
         pattern = Pattern()
         late_wordline(pattern, 0, 0.1)
         figures = waveforms.checkerboard(pattern.waves, VDD, plan.CHECKERBOARD)
@@ -351,7 +351,7 @@ class CheckerboardTest(unittest.TestCase):
             self.assertAlmostEqual(figures["precharge_off_to_wl_ps"], 220, delta=5)
 
     def test_pulse_before_the_selected_row(self):
-        print("checkerboard: a pulse on the previous row ahead of precharge off sets the lead")
+        print("checkerboard: a pulse on the previous row ahead of precharge off sets the window")
         pattern = Pattern()
         add_pulse(pattern, 0, 3, 0.05, 0.35, 0.3)
         figures = waveforms.checkerboard(pattern.waves, VDD, plan.CHECKERBOARD)
