@@ -17,24 +17,18 @@ import make_core  # noqa: E402
 
 # Print the row slice's constants and each driver's WL pad, the array's bars and straps, in core um.
 PROBE = r"""
-import importlib.util
 import json
 import sys
 
 folder, spacing = sys.argv[1], sys.argv[2]
 sys.path.insert(0, folder)
 
+# take the blocks' scripts as the core loads them
+import core
 
-def load(name):
-    spec = importlib.util.spec_from_file_location(f"{name}_probe", f"{folder}/{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-array = load("array")
-driver = load("wordline_driver")
-decoder = load("row_decoder")
+array = core.array_layout
+driver = core.wordline_driver
+decoder = core.row_decoder
 pads, bars, straps = [], [], []
 for row in range(array.ROWS):
     bottom = array.row_bottom(row + 1)
