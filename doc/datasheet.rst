@@ -111,6 +111,10 @@ Precharge off to the first wordline (ps)      108     176     77      144     14
 Highest unselected wordline (% of supply)     0.94    0.98    1.07    1.07    0.79    extracted
 ============================================  ======  ======  ======  ======  ======  =========
 
+The window and the checkerboard split are those of reads whose address was set in the cycle
+before. A read whose address moves at the setup limit raises its wordline later at ss, because of
+the decoder's delay, and its window and split are smaller. They are not given here.
+
 The corners are tt (1.2 V, 27 C), ss (1.08 V, 0 C), ff (1.32 V, 85 C), sf and fs (1.08 V, 85 C).
 Access is taken from the clock's edge at half supply to the last Q that crosses half supply. The
 checkerboard row reads rows 0 and 15 six times on a supply with 100 mV of ripple at 250 MHz
@@ -122,10 +126,11 @@ the array is watched in every cycle from 0.2 ns before its edge, and an unselect
 above 1.1% of the supply.
 
 The clock edge to the wordline's 50% point meets the architecture's 0.70 ns budget at tt, ff, sf
-and fs, and misses it at ss (stretch row wordline_delay). The checkerboard moves every input 0.5 ns
-before the edge, and at ss the decoder's time from that address adds to the clock's: over the
+and fs, and misses it at ss (stretch row wordline_delay). In the checkerboard a read's address is
+set at the previous cycle's hold, and only the write with RE and WE both high moves its address
+0.5 ns before the edge. At ss the decoder's time from the address adds to the clock's: over the
 pattern's ten cycles the wordline reaches half supply 0.635 to 0.880 ns after the edge, the slowest
-being row 15 in the write with RE and WE both high (read from the sign-off run's saved waveforms).
+being row 15 in that write (read from the sign-off run's saved waveforms).
 The decoder's own row (signoff/row_decoder.toml) asks it to settle before WLEN rises and is missed
 at ss, where it takes 0.589 ns against 0.46 ns.
 
@@ -158,23 +163,23 @@ Margins
 
 The read and write margins are those of one cell, the sense margin that of one column.
 
-==========================================  ======  ======  ======  ======  ======  =========
-Figure                                      tt      ss      ff      sf      fs      Mark
-==========================================  ======  ======  ======  ======  ======  =========
-Read SNM, nominal (mV)                      231.1   252.7   177.2   222.6   173.6   schematic
-Read SNM, least of 30 (mV)                  193.6   218.2   137.7   186.5   138.4   schematic
-Write margin, nominal (mV)                  439.6   316.0   576.7   351.0   439.6   schematic
-Write margin, least of 30 (mV)              392.1   266.8   531.7   302.7   392.1   schematic
-Bitline split at SAE, least of 30 (mV)      267.2   204.6   332.3   211.2   266.8   extracted
-Bitline split, checkerboard, least (mV)     292.3   247.5   330.2   224.1   279.1   extracted
-Sense offset, sigma of 30 (mV)              4.54    3.96    5.58    4.48    4.82    extracted
-Sense offset, mean of 30 (mV)               -0.53   -1.80   1.59    -0.52   -0.36   extracted
-Systematic offset, no mismatch (mV)         -0.09   -0.95   1.34                    extracted
-Regeneration time constant (ps)             87.8    138.9   74.3                    extracted
-Read margin (sigma)                         15.9    17.4    12.0    15.3    12.1    model
-Write margin (sigma)                        20.8    14.4    28.0    16.5    21.0    model
-Sense margin (sigma)                        19.3    14.2    24.1    16.1    18.1    model
-==========================================  ======  ======  ======  ======  ======  =========
+==================================================================  ======  ======  ======  ======  ======  =========
+Figure                                                              tt      ss      ff      sf      fs      Mark
+==================================================================  ======  ======  ======  ======  ======  =========
+Read SNM, nominal (mV)                                              231.1   252.7   177.2   222.6   173.6   schematic
+Read SNM, least of 30 (mV)                                          193.6   218.2   137.7   186.5   138.4   schematic
+Write margin, nominal (mV)                                          439.6   316.0   576.7   351.0   439.6   schematic
+Write margin, least of 30 (mV)                                      392.1   266.8   531.7   302.7   392.1   schematic
+Bitline split at SAE, least of 30 (mV)                              267.2   204.6   332.3   211.2   266.8   extracted
+Bitline split, checkerboard, least, address set a cycle ahead (mV)  292.3   247.5   330.2   224.1   279.1   extracted
+Sense offset, sigma of 30 (mV)                                      4.54    3.96    5.58    4.48    4.82    extracted
+Sense offset, mean of 30 (mV)                                       -0.53   -1.80   1.59    -0.52   -0.36   extracted
+Systematic offset, no mismatch (mV)                                 -0.09   -0.95   1.34                    extracted
+Regeneration time constant (ps)                                     87.8    138.9   74.3                    extracted
+Read margin (sigma)                                                 15.9    17.4    12.0    15.3    12.1    model
+Write margin (sigma)                                                20.8    14.4    28.0    16.5    21.0    model
+Sense margin (sigma)                                                19.3    14.2    24.1    16.1    18.1    model
+==================================================================  ======  ======  ======  ======  ======  =========
 
 The limits are 90 mV for the least read SNM, 150 mV for the write margin, 80 mV for the least
 split (120 mV for the checkerboard at sf), 12 mV for the offset sigma, and 5 sigma for each margin

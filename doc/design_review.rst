@@ -335,3 +335,9 @@ The table keeps each case, its fix and the test or run that covers it.
        wordline. The decoder's own row is still missed at ss (signoff/pending).
      - unselected_wordline and precharge_off_before_wordline rows at every corner; decoder_delay
        row of signoff/row_decoder.toml.
+   * - 35
+     - The documents said the checkerboard moves every input at the setup limit; its reads'
+       addresses are set a cycle ahead.
+     - minor
+     - Window and split stated for such reads; a later address gives less at ss.
+     - none: documents only.

@@ -606,7 +606,7 @@ one driver and the extracted array at ss, which gave 775 ps before any change:
    674 ps.
 
 The first was kept. On the whole macro (the CI run of commit 86faa4f) the stretch row reads 491,
-880, 350, 651 and 657 ps at tt, ss, ff, sf and fs, so it is met but at ss. There the checkerboard
-moves every input 0.5 ns before the edge, and the decoder's time from that address adds to the
-clock's: the ten cycles give 635 to 880 ps. The decoder's own row, which asks it to settle before
-WLEN rises, is missed at ss (Previous row pulsed by a late address).
+880, 350, 651 and 657 ps at tt, ss, ff, sf and fs, so it is met but at ss. There the decoder's time
+from the address adds to the clock's: the ten cycles give 635 to 880 ps, the slowest in the one
+write whose address moves 0.5 ns before the edge. The decoder's own row, which asks it to settle
+before WLEN rises, is missed at ss (Previous row pulsed by a late address).

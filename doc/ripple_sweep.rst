@@ -64,7 +64,8 @@ ff: the supply is high while the timer runs, so SAE fires early, and it steps do
 bitlines split. At ff the smallest split is at phase 1.5 ns, 1.6 mV below phase 3.5 ns. Across
 the phases the access moves by 19% at tt and 24% at ss, and the split by 7% at tt and 9% at sf.
 The largest access, 2.284 ns at ss, lies well inside the specification's 4.5 ns, and the smallest
-split, 214.9 mV at sf, stays above the 120 mV that the sense timer aims at there.
+split, 214.9 mV at sf for a read whose address does not move, stays above the 120 mV that the
+sense timer aims at there.
 
 The checkerboard of the sign-off run delays its ripple by a further 0.5 ns before each of its six
 reads (RIPPLE_STEP_NS in benches/make_benches.py). Between them its reads meet phases 0.0, 0.5,

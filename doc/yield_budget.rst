@@ -373,14 +373,16 @@ sf      309.2           651.3         224.1         242.2          0.926
 fs      308.3           657.1         279.1         299.0          0.933
 ======  ==============  ============  ============  =============  ===========
 
-The checkerboard column is the smallest split of its six reads on the rippled supply, over all 16
-columns, and it comes at sf to 224.1 mV against the 120 mV that the timer is set for there. The
-last column is the split_agreement goal of each corner, which must lie between 0.9 and 1.1. The
-smallest split of each corner comes from the read that meets the ripple 3.5 ns after it steps
-down (see the ripple phase sweep). The row delay at ss is above the 700 ps that the architecture
-gives the clock buffer, WLEN, row gate and driver, because the decoder's time from an address that
-moves 0.5 ns before the edge adds to the clock's, and the wordline_delay stretch row prints it.
-Read access stays inside its limit and its stretch row.
+The checkerboard column is the smallest split of its six reads, whose addresses were set in the
+cycle before, on the rippled supply, over all 16 columns, and it comes at sf to 224.1 mV against
+the 120 mV that the timer is set for there. The last column is the split_agreement goal of each
+corner, which must lie between 0.9 and 1.1. The smallest split of each corner comes from the read
+that meets the ripple 3.5 ns after it steps down (see the ripple phase sweep). A read whose address
+moves at the setup limit has a smaller split at ss, so sf is the corner of the smallest split only
+for reads whose address was set in the cycle before. The row delay at ss is above the 700 ps that
+the architecture gives the clock buffer, WLEN, row gate and driver, because the decoder's time from
+an address that moves 0.5 ns before the edge adds to the clock's, and the wordline_delay stretch
+row prints it. Read access stays inside its limit and its stretch row.
 
 The margin of a column compares the 30-sample split of the bitline_split bench with the sense
 offset of the same run:
